@@ -1,0 +1,26 @@
+# lizard-start
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest signoff coldstart gmid
+
+# the project's test command: measurement tests, then every sign-off configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# the main job: the whole cold start at typical, with its figures
+coldstart:
+	signoff sim signoff/lizard_start.toml coldstart --corner tt
+
+# gm/ID tables of the kit devices (slow: about three minutes)
+gmid:
+	$(PYTHON) tools/gmid.py --out tables/gmid

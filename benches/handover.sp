@@ -1,0 +1,69 @@
+lizard-start hand-over to a boost rail, high range
+.include ../design/lizard_start.sp
+.include load.sp
+.param vpre=0.5
+.csparam disable_level={vdis}
+
+* harvester behind 1 kOhm
+Vin vinsource 0 {vdd}
+Rin vinsource vin 1k
+Vdisable disablesource 0 0
+Rdisable disablesource disable 10k
+Vstrap strap 0 {vdd}
+
+* IP and its load
+Xip vin vout pass vin disable 0 lizard_start
+Xload vout 0 load_fixture
+
+* static trips of this corner, from a copy of the core
+Vsense sense 0 0
+Xreference sense refout refpass strap disable 0 core
+
+* COUT 50 mV below D1; the pump's stages on the linear profile from VIN to VSTART
+.ic v(xip.vstart)={vpre}
+.ic v(xip.xpump.tap1)={vdd+(vpre-vdd)*1/6} v(xip.xpump.tap2)={vdd+(vpre-vdd)*2/6}
+.ic v(xip.xpump.tap3)={vdd+(vpre-vdd)*3/6} v(xip.xpump.tap4)={vdd+(vpre-vdd)*4/6}
+.ic v(xip.xpump.tap5)={vdd+(vpre-vdd)*5/6}
+.ic v(xip.xpump.xstage1.flying_a)={vdd} v(xip.xpump.xstage1.flying_b)={vdd+(vpre-vdd)*1/6}
+.ic v(xip.xpump.xstage2.flying_a)={vdd+(vpre-vdd)*1/6} v(xip.xpump.xstage2.flying_b)={vdd+(vpre-vdd)*2/6}
+.ic v(xip.xpump.xstage3.flying_a)={vdd+(vpre-vdd)*2/6} v(xip.xpump.xstage3.flying_b)={vdd+(vpre-vdd)*3/6}
+.ic v(xip.xpump.xstage4.flying_a)={vdd+(vpre-vdd)*3/6} v(xip.xpump.xstage4.flying_b)={vdd+(vpre-vdd)*4/6}
+.ic v(xip.xpump.xstage5.flying_a)={vdd+(vpre-vdd)*4/6} v(xip.xpump.xstage5.flying_b)={vdd+(vpre-vdd)*5/6}
+.ic v(xip.xpump.xstage6.flying_a)={vdd+(vpre-vdd)*5/6} v(xip.xpump.xstage6.flying_b)={vpre}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* static D1
+save v(xreference.d1) v(sense)
+dc vsense 0.2 1.8 0.01
+let half = v(sense)/2
+meas dc d1_static when v(xreference.d1)=half rise=1 from=0.2
+let vstart0 = d1_static - 0.05
+alterparam vpre = $&vstart0
+reset
+
+* pass-on, then the boost rail and DISABLE take over for 200 us
+save v(xip.vstart) v(pass) v(vout) v(disable)
+stop when v(pass) > 0.3
+tran 0.1u 1.1m
+let tnow = time[length(time)-1]
+if tnow < 1.09m
+  let tconnect = tnow + 10u
+  delete all
+  stop when time > $&tconnect
+  resume
+  alter vconnect dc = -1.2
+  alter vdisable dc = $&disable_level
+  let tend = tconnect + 200u
+  delete all
+  stop when time > $&tend
+  resume
+  echo "t_connect $&tconnect" > levels.txt
+end
+let vstart = v(xip.vstart)
+wrdata handover.txt vstart pass
+.endc
+.end

@@ -1,0 +1,75 @@
+lizard-start pass-on from 50 mV below D1, high range
+.include ../design/lizard_start.sp
+.include load.sp
+.param vpre=0.5
+.csparam vhalf={vdd/2}
+
+* harvester behind 1 kOhm
+Vin vinsource 0 {vdd}
+Rin vinsource vin 1k
+Vdisable disable 0 0
+Vstrap strap 0 {vdd}
+
+* IP and its load
+Xip vin vout pass vin disable 0 lizard_start
+Xload vout 0 load_fixture
+
+* static trips of this corner, from a copy of the core
+Vsense sense 0 0
+Xreference sense refout refpass strap disable 0 core
+
+* COUT 50 mV below D1; the pump's stages on the linear profile from VIN to VSTART
+.ic v(xip.vstart)={vpre}
+.ic v(xip.xpump.tap1)={vdd+(vpre-vdd)*1/6} v(xip.xpump.tap2)={vdd+(vpre-vdd)*2/6}
+.ic v(xip.xpump.tap3)={vdd+(vpre-vdd)*3/6} v(xip.xpump.tap4)={vdd+(vpre-vdd)*4/6}
+.ic v(xip.xpump.tap5)={vdd+(vpre-vdd)*5/6}
+.ic v(xip.xpump.xstage1.flying_a)={vdd} v(xip.xpump.xstage1.flying_b)={vdd+(vpre-vdd)*1/6}
+.ic v(xip.xpump.xstage2.flying_a)={vdd+(vpre-vdd)*1/6} v(xip.xpump.xstage2.flying_b)={vdd+(vpre-vdd)*2/6}
+.ic v(xip.xpump.xstage3.flying_a)={vdd+(vpre-vdd)*2/6} v(xip.xpump.xstage3.flying_b)={vdd+(vpre-vdd)*3/6}
+.ic v(xip.xpump.xstage4.flying_a)={vdd+(vpre-vdd)*3/6} v(xip.xpump.xstage4.flying_b)={vdd+(vpre-vdd)*4/6}
+.ic v(xip.xpump.xstage5.flying_a)={vdd+(vpre-vdd)*4/6} v(xip.xpump.xstage5.flying_b)={vdd+(vpre-vdd)*5/6}
+.ic v(xip.xpump.xstage6.flying_a)={vdd+(vpre-vdd)*5/6} v(xip.xpump.xstage6.flying_b)={vpre}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* static D1 and D2
+save v(xreference.d1) v(xreference.d2) v(sense)
+dc vsense 0.2 1.8 0.01
+let half = v(sense)/2
+meas dc d1_static when v(xreference.d1)=half rise=1 from=0.2
+meas dc d2_static when v(xreference.d2)=half rise=1 from=0.2
+let vstart0 = d1_static - 0.05
+echo "d1_static_v $&d1_static" > levels.txt
+echo "d2_static_v $&d2_static" >> levels.txt
+echo "t_start 0" >> levels.txt
+alterparam vpre = $&vstart0
+reset
+
+* pass-on, then one sag below D1 and a restart; every IP node is kept for the highest node
+save all
+stop when v(pass) > 0.3
+tran 0.1u 1.1m
+let tnow = time[length(time)-1]
+if tnow < 1.09m
+  delete all
+  stop when v(pass) < 0.1
+  resume
+  let tnow = time[length(time)-1]
+  if tnow < 1.09m
+    meas tran period1 when v(xip.osc)=$&vhalf rise=2
+    meas tran period2 when v(xip.osc)=$&vhalf rise=4
+    let tend = tnow + 1.5*(period2 - period1) + 20u
+    delete all
+    stop when time > $&tend
+    resume
+  end
+end
+let vstart = v(xip.vstart)
+let osc = v(xip.osc)
+wrdata passon.txt vstart vout pass osc
+write nodes.raw
+.endc
+.end

@@ -1,0 +1,78 @@
+* lizard-start core: detectors, range select, PASS latch and pass-on switch
+.include detector.sp
+
+.subckt core VSTART VOUT PASS RANGE DISABLE VSS
+
+* range strap reader
+* RANGE is VIN (0.30 to 0.40 V) for the high range, so an nfet_01v8 in weak inversion reads it
+* against two units of pMOS leakage: tables/gmid/nfet_01v8_l0.5.csv gives 4e-10 A against
+* 2e-12 A at tt and keeps at least 3x either way at ss 0 C and ff 70 C.
+XMrange rb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrangeup1 rb VSTART VSTART VSTART detector_unit
+Xrangeup2 rb VSTART VSTART VSTART detector_unit
+XMrhp rh rb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrhn rh rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* open pin reads low
+XMrangedown RANGE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* detectors
+XD1 VSTART rh d1 d1b VSS detector_d1
+XD2 VSTART rh d2 d2b VSS detector_d2
+
+* DISABLE reader
+* It must read 0.55 V as high at ss 0 C, where nfet_01v8 at L 0.5 still passes about 1e-7 A/um
+* against two units of leakage.
+XMdis disb DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdisup1 disb VSTART VSTART VSTART detector_unit
+Xdisup2 disb VSTART VSTART VSTART detector_unit
+XMdhp dish disb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdhn dish disb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdlp disl dish VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdln disl dish VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* open pin reads low
+XMdisdown DISABLE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PASS latch
+* Standard pMOS at L 0.18 rather than longer: a long pfet_01v8 has |Vth| near 0.96 V and left the
+* latch and PASS undriven below VSTART 0.5 V during a cold start. The lvt set and reset devices
+* still overpower these narrow keepers at every corner.
+XMkqp q qb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkqn q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkbp qb q VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkbn qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* set by D2
+XMset qb d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset by D1 low, masked while DISABLE is high
+* Two devices in series against one set device; the reset is wider so it wins if both act.
+XMreset q d1b r1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMresetmask r1 disl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PASS and switch drive
+XMpp PASS qb VSTART VSTART sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpn PASS qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp gate PASS VSTART VSTART sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgn gate PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pass-on switch
+* L 0.2 holds its leakage at ff 70 C under 0.5 nA for 40 um (9.7e-12 A/um from the L sweep of
+* tools/gmid.py), where L 0.15 would leak 160 nA.
+XMsw1 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw2 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw3 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw4 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* switch well to the higher of VSTART and VOUT
+XMwell1 well VOUT VSTART well sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwell2 well VSTART VOUT well sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire estimate
+Crb rb VSS 0.5f
+Crh rh VSS 2f
+Cdisb disb VSS 0.5f
+Cq q VSS 1f
+Cqb qb VSS 1f
+Cgate gate VSS 5f
+Cwell well VSS 2f
+.ends

@@ -1,0 +1,57 @@
+* cross-coupled charge pump
+
+* one cross-coupled stage
+* The nMOS sit in a deep n-well, so their p-well (body) can follow the stage input.
+* The pMOS wells follow the stage output, the highest node of the stage.
+.subckt pump_stage IN OUT CK CKB VSS
+
+* input switches
+* W 40 um, L 0.5: these limit the stage at ss, 0 C, where the gate sees about 0.27 V
+* (tables/gmid/nfet_01v8_lvt_l0.35.csv: 0.21 nA/um at VGS 0.3 V; a dc run at L 0.5 gives 0.30 nA/um
+* for the same leakage per um). Wider adds gate load and ff, 70 C reverse leakage for little current.
+xinput_a flying_a flying_b IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* output switches
+* W 4 um at minimum L: 15 nA/um at ss, 0 C (tables/gmid/pfet_01v8_lvt_l0.35.csv), so the nMOS
+* limit the stage. Wider pMOS add leakage at ff, 70 C (74 nA/um at VGS 0) and buy no current.
+xoutput_a flying_a flying_b OUT OUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoutput_b flying_b flying_a OUT OUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* flying capacitors, 4 x 1.57 pF a side
+* The MIM bottom plate (c1) hangs on the clock, so its parasitic loads the driver, not the stage.
+xcap_a1 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_a2 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_a3 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_a4 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_b1 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_b2 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_b3 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcap_b4 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* bottom-plate estimate, 5% of the MIM
+cbottom_a CK VSS 314f
+cbottom_b CKB VSS 314f
+
+* wire estimate
+cwire_a flying_a VSS 4f
+cwire_b flying_b VSS 4f
+cwire_out OUT VSS 3f
+.ends pump_stage
+
+* Six stages: ideal Voc is 7 x 0.30 V = 2.1 V, so about 1.9 V at ss, 0 C, 0.8 V
+* above the 1.10 V hold point; five would leave under 0.5 V.
+* 6.3 pF a side: the ring runs at about 37 kHz at tt, so f C / N is 39 nA/V there and the
+* cold start reaches the high-range D2 in about 1 ms; at ss, 0 C the ring's 2.3 kHz gives 2.4 nA/V.
+.subckt pump VIN CK CKB VSTART VSS
+xstage1 VIN tap1 CK CKB VSS pump_stage
+xstage2 tap1 tap2 CK CKB VSS pump_stage
+xstage3 tap2 tap3 CK CKB VSS pump_stage
+xstage4 tap3 tap4 CK CKB VSS pump_stage
+xstage5 tap4 tap5 CK CKB VSS pump_stage
+xstage6 tap5 VSTART CK CKB VSS pump_stage
+
+* clock wire estimate
+cwire_ck CK VSS 10f
+cwire_ckb CKB VSS 10f
+.ends pump

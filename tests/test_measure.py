@@ -1,0 +1,259 @@
+"""Measure tests"""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from pytest import approx
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+MEASURE = ROOT / "tools" / "measure.py"
+
+# keep tools/ free of compiled files
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(MEASURE.parent))
+import measure  # noqa: E402
+
+
+def figures(capsys, kind, case):
+    """Figures printed by the command for one case, each line checked as 'name = number'."""
+    code = measure.main([kind, "--dir", str(CASES / case)])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    values = {}
+    for line in out.splitlines():
+        name, equals, number = line.split()
+        assert equals == "=" and name not in values
+        values[name] = float(number)
+    return values
+
+
+# crossings
+
+def test_crossings_keep_their_direction():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([-1.0, 3.0, -1.0, -2.0])
+    assert measure.crossings(x, y, 1) == approx([0.25])
+    assert measure.crossings(x, y, -1) == approx([1.75])
+
+
+# known answers
+
+def test_detect(capsys):
+    # the rising sweep holds 3.1 nA at 0.2 V, 2.2 nA at 0.5 V, 5 nA inside the 25 mV margin and 40 nA above the trip
+    assert figures(capsys, "detect", "detect/normal") == approx({
+        "d1_trip_v": 0.6123,
+        "d2_trip_v": 0.6847,
+        "d2_gap_v": 0.0724,
+        "i_below_na": 3.1,
+        "d1_fall_v": 0.5791,
+        "d1_hyst_v": 0.0332,
+    }, rel=1e-6)
+
+
+def test_detect_with_swapped_bumps_and_negative_gap(capsys):
+    assert figures(capsys, "detect", "detect/swapped") == approx({
+        "d1_trip_v": 0.6123,
+        "d2_trip_v": 0.5901,
+        "d2_gap_v": -0.0222,
+        "i_below_na": 3.1,
+    }, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, d1_static_v, early_pass", [("startup/normal", 0.45, 0), ("startup/swapped", 0.52, 1)])
+def test_startup(capsys, case, d1_static_v, early_pass):
+    # CK swings 0.28 V and CKB 0.26 V over the last periods in one case, the other way round in the other,
+    # and the smaller one swings 0.30 V earlier in the window
+    assert figures(capsys, "startup", case) == approx({
+        "osc_hz": 250e3,
+        "ck_swing_v": 0.26,
+        "charge_v_per_ms": 5.0,
+        "iin_avg_ua": (3 * 45 + 2 * 0.5 + 1 * 43.2) / 88.7,
+        "early_pass": early_pass,
+    }, rel=1e-6)
+
+
+def test_startup_without_pass_runs_to_the_end(capsys):
+    assert figures(capsys, "startup", "startup/no_pass") == approx({
+        "osc_hz": 250e3,
+        "ck_swing_v": 0.26,
+        "charge_v_per_ms": 0.25 / 0.105,
+        "iin_avg_ua": (3 * 45 + 2 * 0.5 + 1 * 43.5 + 5.5 * 0.5 + 10 * 15.5) / 105,
+        "early_pass": 0,
+    }, rel=1e-6)
+
+
+def test_passon_with_restart(capsys):
+    assert figures(capsys, "passon", "passon/normal") == approx({
+        "t_pass_us": 11.37,
+        "d2_dynamic_v": 0.6637,
+        "early_pass": 0,
+        "restarted": 1,
+        "d1_release_v": 0.6013,
+    }, rel=1e-6)
+
+
+def test_passon_early_and_stuck(capsys):
+    assert figures(capsys, "passon", "passon/stuck") == approx({
+        "t_pass_us": 11.37,
+        "d2_dynamic_v": 0.6637,
+        "early_pass": 1,
+        "restarted": 0,
+        "d1_release_v": 0.6013,
+    }, rel=1e-6)
+
+
+def test_passon_staying_high(capsys):
+    assert figures(capsys, "passon", "passon/stays_high") == approx({
+        "t_pass_us": 11.37,
+        "d2_dynamic_v": 0.6637,
+        "early_pass": 0,
+        "restarted": 0,
+    }, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, node, moment", [("vmax/normal", "v(xip.vstart)", "3e-06"), ("vmax/swapped", "v(xip.xcore.sense)", "5e-06")])
+def test_vmax(capsys, case, node, moment):
+    assert figures(capsys, "vmax", case) == approx({"vmax_v": 1.234}, rel=1e-6)
+    measure.main(["vmax", "--dir", str(CASES / case)])
+    assert f"{node} at {moment} s" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case, early_pass", [("coldstart/normal", 0), ("coldstart/early", 1)])
+def test_coldstart(capsys, case, early_pass):
+    assert figures(capsys, "coldstart", case) == approx({"t_pass_ms": 2.2457, "early_pass": early_pass}, rel=1e-6)
+
+
+def test_disabled(capsys):
+    assert figures(capsys, "disabled", "disabled/normal") == approx({"iin_na": 14.0}, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, held", [("handover/normal", 1), ("handover/dropped", 0)])
+def test_handover(capsys, case, held):
+    assert figures(capsys, "handover", case) == {"pass_held": held}
+
+
+# command runs
+
+FAILURES = [
+    ("detect", "detect/inverted", "d1 never crosses VSENSE/2 upward"),
+    ("detect", "detect/current_sign", "isense is never positive"),
+    ("detect", "detect/no_trip", "d2 never crosses VSENSE/2 upward"),
+    ("detect", "detect/fall_rising", "not strictly decreasing"),
+    ("detect", "detect/empty", "empty file"),
+    ("detect", "detect/short_row", "line 21 has 3 fields"),
+    ("detect", "detect/nan", "line 31 holds NaN"),
+    ("detect", "detect/unsorted", "not strictly increasing at line 52"),
+    ("startup", "startup/no_oscillation", "fewer than 3"),
+    ("startup", "startup/current_sign", "iin averages to zero or less"),
+    ("startup", "startup/no_level", "no level t_step"),
+    ("passon", "passon/no_load", "before VOUT reaches 90% of VSTART"),
+    ("passon", "passon/already_high", "PASS is already high"),
+    ("passon", "passon/garbled_level", "line 2 is not 'name value'"),
+    ("vmax", "vmax/no_nodes", "holds no node of the IP"),
+    ("vmax", "vmax/garbled", "garbled variable line"),
+    ("vmax", "vmax/truncated", "bytes of data, expected"),
+    ("coldstart", "coldstart/never_rises", "PASS never rises"),
+    ("coldstart", "coldstart/no_load", "the load was not connected"),
+    ("disabled", "disabled/few_points", "fewer than 2 points"),
+    ("handover", "handover/no_level", "no level t_connect"),
+]
+COLUMNS = {"detect": "isense", "startup": "ckb", "passon": "osc", "coldstart": "vout", "disabled": "iin", "handover": "pass"}
+for kind in [kind for kind in measure.KINDS if kind != "vmax"]:
+    FAILURES.append((kind, f"{kind}/garbled", "line 10 holds a field that is not a number"))
+    message = f"no column '{COLUMNS[kind]}'" if kind in COLUMNS else "first column is 'time_'"
+    FAILURES.append((kind, f"{kind}/no_column", message))
+
+MISSING = [
+    ("detect", "detect_rise.txt"),
+    ("startup", "startup.txt"),
+    ("startup", "levels.txt"),
+    ("passon", "passon.txt"),
+    ("passon", "levels.txt"),
+    ("vmax", "nodes.raw"),
+    ("coldstart", "coldstart.txt"),
+    ("coldstart", "levels.txt"),
+    ("disabled", "disabled.txt"),
+    ("disabled", "levels.txt"),
+    ("handover", "handover.txt"),
+    ("handover", "levels.txt"),
+]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Results of every command run below, started together because each one pays for a numpy import."""
+    commands = {}
+    for kind, case, _ in FAILURES:
+        commands[case] = ([MEASURE, kind, "--dir", CASES / case], {})
+    for kind, missing in MISSING:
+        folder = tmp_path_factory.mktemp(kind)
+        shutil.copytree(CASES / kind / "normal", folder, dirs_exist_ok=True)
+        (folder / missing).unlink()
+        commands[f"{kind} without {missing}"] = ([MEASURE, kind, "--dir", folder], {})
+    commands["no folder"] = ([MEASURE, "disabled"], {})
+    commands["second kind fails"] = ([MEASURE, "disabled", "detect", "--dir", CASES / "disabled/normal"], {})
+    commands["folder from the environment"] = ([MEASURE, "disabled"], {"SIGNOFF_DIR": str(CASES / "disabled/normal")})
+    generated = tmp_path_factory.mktemp("cases")
+    commands["generator"] = ([CASES / "make_cases.py", generated], {})
+
+    # start all, then collect
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    environment["OPENBLAS_NUM_THREADS"] = "1"
+    processes = {}
+    for name, (arguments, extra) in commands.items():
+        processes[name] = subprocess.Popen(
+            [sys.executable, *map(str, arguments)], cwd=ROOT, env={**environment, **extra},
+            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    results = {}
+    for name, process in processes.items():
+        out, err = process.communicate(timeout=120)
+        results[name] = (process.returncode, out, err)
+    results["generated"] = generated
+    return results
+
+
+@pytest.mark.parametrize("kind, case, message", FAILURES, ids=[case for _, case, _ in FAILURES])
+def test_bad_case_fails(runs, kind, case, message):
+    code, out, err = runs[case]
+    assert (code, out) == (2, "")
+    assert f"measure {kind}: " in err and message in err
+
+
+@pytest.mark.parametrize("kind, missing", MISSING, ids=[f"{kind}-{missing}" for kind, missing in MISSING])
+def test_missing_file_fails(runs, kind, missing):
+    code, out, err = runs[f"{kind} without {missing}"]
+    assert (code, out) == (2, "")
+    assert f"{missing}: no such file" in err
+
+
+def test_no_folder_fails(runs):
+    code, out, err = runs["no folder"]
+    assert (code, out) == (2, "")
+    assert "SIGNOFF_DIR is not set" in err
+
+
+def test_failing_second_kind_prints_nothing(runs):
+    code, out, err = runs["second kind fails"]
+    assert (code, out) == (2, "")
+    assert "detect_rise.txt: no such file" in err
+
+
+def test_folder_from_the_environment(runs):
+    code, out, err = runs["folder from the environment"]
+    assert (code, out) == (0, "iin_na = 14\n")
+
+
+def test_cases_match_their_generator(runs):
+    code, out, err = runs["generator"]
+    assert code == 0, err
+    generated = runs["generated"]
+    committed = sorted(path.relative_to(CASES) for path in CASES.rglob("*") if path.is_file() and path.suffix not in (".py", ".pyc"))
+    assert committed == sorted(path.relative_to(generated) for path in generated.rglob("*") if path.is_file())
+    for path in committed:
+        assert (CASES / path).read_bytes() == (generated / path).read_bytes(), path
