@@ -1,13 +1,14 @@
 lizard-start hand-over to a boost rail, high range
 .include ../design/lizard_start.sp
 .include load.sp
-.param vpre=0.5
-.csparam disable_level={vdis}
+.param vpre=0.5 vinlevel=0 tconnect=1
+.csparam vinset={vdd}
 
-* harvester behind 1 kOhm
-Vin vinsource 0 {vdd}
+* harvester behind 1 kOhm; held at 0 V while the reference core is swept, so the .dc solves the
+* copy alone and not the running ring
+Vin vinsource 0 {vinlevel}
 Rin vinsource vin 1k
-Vdisable disablesource 0 0
+Vdisable disablesource 0 pwl(0 0 {tconnect} 0 {tconnect+1u} {vdis})
 Rdisable disablesource disable 10k
 Vstrap strap 0 {vdd}
 
@@ -43,25 +44,25 @@ let half = v(sense)/2
 meas dc d1_static when v(xreference.d1)=half rise=1 from=0.2
 let vstart0 = d1_static - 0.05
 alterparam vpre = $&vstart0
+alterparam vinlevel = $&vinset
 reset
 
-* pass-on, then the boost rail and DISABLE take over for 200 us
+* pass-on, found first; then the same run again with the boost rail and DISABLE taking over
+* 10 us after PASS rises, for 200 us
 save v(xip.vstart) v(pass) v(vout) v(disable)
 stop when v(pass) > 0.3
 tran 0.1u 1.1m
 let tnow = time[length(time)-1]
 if tnow < 1.09m
-  let tconnect = tnow + 10u
+  let tconnect_now = tnow + 10u
+  let tend = tnow + 210u
+  set tconnect_value = $&tconnect_now
+  set tend_value = $&tend
+  alterparam tconnect = $&tconnect_now
+  reset
   delete all
-  stop when time > $&tconnect
-  resume
-  alter vconnect dc = -1.2
-  alter vdisable dc = $&disable_level
-  let tend = tconnect + 200u
-  delete all
-  stop when time > $&tend
-  resume
-  echo "t_connect $&tconnect" > levels.txt
+  tran 0.1u $tend_value
+  echo "t_connect $tconnect_value" > levels.txt
 end
 let vstart = v(xip.vstart)
 wrdata handover.txt vstart pass

@@ -1,11 +1,13 @@
 lizard-start pass-on from 50 mV below D1, high range
 .include ../design/lizard_start.sp
 .include load.sp
-.param vpre=0.5
+.param vpre=0.5 vinlevel=0
+.csparam vinset={vdd}
 .csparam vhalf={vdd/2}
 
-* harvester behind 1 kOhm
-Vin vinsource 0 {vdd}
+* harvester behind 1 kOhm; held at 0 V while the reference core is swept, so the .dc solves the
+* copy alone and not the running ring
+Vin vinsource 0 {vinlevel}
 Rin vinsource vin 1k
 Vdisable disable 0 0
 Vstrap strap 0 {vdd}
@@ -46,6 +48,7 @@ echo "d1_static_v $&d1_static" > levels.txt
 echo "d2_static_v $&d2_static" >> levels.txt
 echo "t_start 0" >> levels.txt
 alterparam vpre = $&vstart0
+alterparam vinlevel = $&vinset
 reset
 
 * pass-on, then one sag below D1 and a restart; every IP node is kept for the highest node

@@ -29,10 +29,11 @@ meas dc d1_static when v(xreference.d1)=half rise=1 from=0.2
 echo "d1_static_v $&d1_static" > levels.txt
 echo "t_step 10e-6" >> levels.txt
 
-* start-up window, 0.5 ms from the step or until PASS rises
+* start-up window, 2 ms from the step or until PASS rises
+* The ring runs near 2.3 kHz at ss, 0 C, so a 0.5 ms window would hold a single period.
 save v(vin) v(xip.osc) v(xip.ck) v(xip.ckb) v(xip.vstart) v(pass) i(vin)
 stop when v(pass) > 0.3
-tran 0.1u 510u
+tran 0.1u 2.01m
 let osc = v(xip.osc)
 let ck = v(xip.ck)
 let ckb = v(xip.ckb)

@@ -2,10 +2,10 @@
 
 * unit pMOS
 * Every stacked and off device is this one unit, so the kit's width and length binning gives
-* them one threshold and the trip rests on the count ratio alone. L 0.15 gives the most
-* off-current per unit of capacitance on VX (5.2e-12 A/um at tt, tables/gmid/pfet_01v8_l0.15.csv),
-* which sets how fast VX follows a rising VSTART; its DIBL (1.8x from 0.1 to 0.3 V) matters little
-* because the comparator decides while VX is under about 0.1 V.
+* them one threshold and the trip rests on the count ratio alone. At L 0.18 the off current
+* changes little with VDS, so the off-devices act as a current source; at L 0.15 DIBL turned
+* them into a divider. W 0.55 leaks about twice a W 1 unit's current on half its capacitance,
+* which sets how fast VX follows a rising VSTART (tables/gmid/pfet_01v8_w0.55_l0.18.csv).
 .subckt detector_unit D G S B
 XM D G S B sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.16 as=0.16 pd=1.68 ps=1.68
 .ends

@@ -18,20 +18,16 @@ xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 
 xoutput_a flying_a flying_b OUT OUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoutput_b flying_b flying_a OUT OUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* flying capacitors, 4 x 1.57 pF a side
+* flying capacitors, 2 x 1.57 pF a side
 * The MIM bottom plate (c1) hangs on the clock, so its parasitic loads the driver, not the stage.
 xcap_a1 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcap_a2 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcap_a3 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcap_a4 flying_a CK sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcap_b1 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcap_b2 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcap_b3 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcap_b4 flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * bottom-plate estimate, 5% of the MIM
-cbottom_a CK VSS 314f
-cbottom_b CKB VSS 314f
+cbottom_a CK VSS 157f
+cbottom_b CKB VSS 157f
 
 * wire estimate
 cwire_a flying_a VSS 4f
@@ -41,8 +37,9 @@ cwire_out OUT VSS 3f
 
 * Six stages: ideal Voc is 7 x 0.30 V = 2.1 V, so about 1.9 V at ss, 0 C, 0.8 V
 * above the 1.10 V hold point; five would leave under 0.5 V.
-* 6.3 pF a side: the ring runs at about 37 kHz at tt, so f C / N is 39 nA/V there and the
-* cold start reaches the high-range D2 in about 1 ms; at ss, 0 C the ring's 2.3 kHz gives 2.4 nA/V.
+* 3.1 pF a side: with the ring at about 36 kHz at tt, f C / N is 19 nA/V. Twice the capacitance
+* gave no faster cold start, because the stages' own fill charge grows with C, and it cut the
+* clock swing at ff, 70 C, 0.30 V below 0.24 V.
 .subckt pump VIN CK CKB VSTART VSS
 xstage1 VIN tap1 CK CKB VSS pump_stage
 xstage2 tap1 tap2 CK CKB VSS pump_stage

@@ -88,33 +88,17 @@ def test_startup_without_pass_runs_to_the_end(capsys):
     }, rel=1e-6)
 
 
-def test_passon_with_restart(capsys):
-    assert figures(capsys, "passon", "passon/normal") == approx({
-        "t_pass_us": 11.37,
-        "d2_dynamic_v": 0.6637,
-        "early_pass": 0,
-        "restarted": 1,
-        "d1_release_v": 0.6013,
-    }, rel=1e-6)
+PASSON_BASE = {"t_pass_us": 11.37, "d2_dynamic_v": 0.6637}
 
 
-def test_passon_early_and_stuck(capsys):
-    assert figures(capsys, "passon", "passon/stuck") == approx({
-        "t_pass_us": 11.37,
-        "d2_dynamic_v": 0.6637,
-        "early_pass": 1,
-        "restarted": 0,
-        "d1_release_v": 0.6013,
-    }, rel=1e-6)
-
-
-def test_passon_staying_high(capsys):
-    assert figures(capsys, "passon", "passon/stays_high") == approx({
-        "t_pass_us": 11.37,
-        "d2_dynamic_v": 0.6637,
-        "early_pass": 0,
-        "restarted": 0,
-    }, rel=1e-6)
+@pytest.mark.parametrize("case, expected", [
+    ("passon/normal", {"early_pass": 0, "restarted": 1, "d1_release_v": 0.6013}),
+    ("passon/stuck", {"early_pass": 1, "restarted": 0, "d1_release_v": 0.6013}),
+    ("passon/stays_high", {"early_pass": 0, "restarted": 0}),
+])
+def test_passon(capsys, case, expected):
+    # a restart, an early PASS with no ring after the fall, and a PASS that never falls
+    assert figures(capsys, "passon", case) == approx({**PASSON_BASE, **expected}, rel=1e-6)
 
 
 @pytest.mark.parametrize("case, node, moment", [("vmax/normal", "v(xip.vstart)", "3e-06"), ("vmax/swapped", "v(xip.xcore.sense)", "5e-06")])

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit devices that lizard-start uses.
-
-Each table holds, per corner and gate-source voltage, the drain current per um of width,
-gm/ID and the model's threshold, at |VDS| = 0.3 V (the ring, clock and pump level) and
-|VDS| = 1.0 V (the detector level). A summary gives |Vth| and the off-current per um at
-VGS = 0 for each corner. Run through `make gmid`.
-"""
+"""gm/ID tables of the kit devices that lizard-start uses"""
 
 import argparse
 import csv
@@ -15,15 +9,17 @@ import subprocess
 import sys
 import tempfile
 
-# device, channel length (um), why it is in the table
+# device, channel width and length (um), why it is in the table
 DEVICES = [
-    ("nfet_01v8_lvt", 0.35, "ring, clock drivers, pump"),
-    ("pfet_01v8_lvt", 0.35, "ring, clock drivers, pump"),
-    ("nfet_01v8", 0.5, "detector buffers, latch"),
-    ("pfet_01v8", 0.15, "pass-on switch, detector off-device"),
-    ("pfet_01v8", 1.0, "detector stack"),
-    ("pfet_01v8", 4.0, "detector stack"),
-    ("pfet_01v8_hvt", 1.0, "detector stack candidate"),
+    ("nfet_01v8_lvt", 1.0, 0.35, "ring, clock drivers, pump"),
+    ("pfet_01v8_lvt", 1.0, 0.35, "ring, clock drivers, pump"),
+    ("nfet_01v8", 1.0, 0.5, "detector buffers, latch"),
+    ("pfet_01v8", 1.0, 0.15, "logic, ring starving device"),
+    ("pfet_01v8", 0.55, 0.18, "detector unit, stacked and off"),
+    ("pfet_01v8", 1.0, 0.2, "pass-on switch"),
+    ("pfet_01v8", 1.0, 1.0, "long-channel reference"),
+    ("pfet_01v8", 1.0, 4.0, "long-channel reference"),
+    ("pfet_01v8_hvt", 1.0, 1.0, "detector flavour candidate"),
 ]
 
 # corner name, kit process section, temperature (C)
@@ -32,25 +28,24 @@ CORNERS = [("tt", "tt", 27), ("ss", "ss", 0), ("ff", "ff", 70)]
 VDS_LEVELS = (0.3, 1.0)
 VGS_STEP = 0.025
 VGS_MAX = 1.2
-WIDTH = 1.0
 
 
-def deck(device, length, process, temp, out_file):
+def deck(device, width, length, process, temp, out_file):
     """Return an ngspice deck that sweeps VGS at each VDS level and writes one table."""
     polarity = -1.0 if device.startswith("p") else 1.0
     model = f"sky130_fd_pr__{device}"
     lib = os.path.join("$PDK_ROOT", "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     lib = os.path.expandvars(lib)
-    area = WIDTH * 0.29
-    perimeter = 2 * (WIDTH + 0.29)
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
     inner = f"m.xm1.msky130_fd_pr__{device}"
     lines = [
-        f"gm/ID sweep {device} L={length}",
+        f"gm/ID sweep {device} W={width} L={length}",
         f".lib {lib} {process}",
         f".temp {temp}",
         "vd d 0 0",
         "vg g 0 0",
-        f"xm1 d g 0 0 {model} w={WIDTH} l={length} ad={area:.3f} as={area:.3f}"
+        f"xm1 d g 0 0 {model} w={width} l={length} ad={area:.3f} as={area:.3f}"
         f" pd={perimeter:.3f} ps={perimeter:.3f}",
         ".control",
         "set num_threads=1",
@@ -81,15 +76,15 @@ def read_wrdata(path):
     return header, rows
 
 
-def sweep(device, length, corner, process, temp, workdir):
+def sweep(device, width, length, corner, process, temp, workdir):
     """Run one device at one corner and return rows of the table."""
-    base = os.path.join(workdir, f"{device}_{length}_{corner}")
+    base = os.path.join(workdir, f"{device}_{width}_{length}_{corner}")
     with open(base + ".sp", "w") as handle:
-        handle.write(deck(device, length, process, temp, base + ".dat"))
+        handle.write(deck(device, width, length, process, temp, base + ".dat"))
     result = subprocess.run(["ngspice", "-b", base + ".sp"], capture_output=True, text=True)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
-        raise RuntimeError(f"ngspice failed on {device} L={length} at {corner}")
+        raise RuntimeError(f"ngspice failed on {device} W={width} L={length} at {corner}")
     rows = []
     for vds in VDS_LEVELS:
         _, data = read_wrdata(f"{base}.dat.{vds}")
@@ -99,7 +94,7 @@ def sweep(device, length, corner, process, temp, workdir):
                 "corner": corner,
                 "vds_v": vds,
                 "vgs_v": round(abs(vgs), 4),
-                "id_per_um_a": f"{current / WIDTH:.4e}",
+                "id_per_um_a": f"{current / width:.4e}",
                 "gm_over_id_per_v": f"{gm / current:.3f}",
                 "vth_v": f"{vth:.4f}",
             })
@@ -114,16 +109,17 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     summary = []
     with tempfile.TemporaryDirectory() as workdir:
-        for device, length, use in DEVICES:
+        for device, width, length, use in DEVICES:
             table = []
             for corner, process, temp in CORNERS:
-                print(f"gmid: {device} L={length} at {corner}", flush=True)
-                rows = sweep(device, length, corner, process, temp, workdir)
+                print(f"gmid: {device} W={width} L={length} at {corner}", flush=True)
+                rows = sweep(device, width, length, corner, process, temp, workdir)
                 table += rows
                 at_zero = [r for r in rows if r["vgs_v"] == 0 and r["vds_v"] == VDS_LEVELS[-1]]
                 at_low = [r for r in rows if r["vgs_v"] == 0 and r["vds_v"] == VDS_LEVELS[0]]
                 summary.append({
                     "device": device,
+                    "w_um": width,
                     "l_um": length,
                     "corner": corner,
                     "vth_v": at_zero[0]["vth_v"],
@@ -131,8 +127,8 @@ def main():
                     "ioff_per_um_vds_1v0_a": at_zero[0]["id_per_um_a"],
                     "use": use,
                 })
-            name = out / f"{device}_l{length:g}.csv"
-            write(name, table, f"{device} L={length} um, W={WIDTH} um")
+            stem = f"{device}_l{length:g}" if width == 1.0 else f"{device}_w{width:g}_l{length:g}"
+            write(out / f"{stem}.csv", table, f"{device} W={width} um, L={length} um")
     write(out / "summary.csv", summary, "threshold and off-current per um at VGS = 0")
     print(f"gmid: wrote {len(DEVICES) + 1} tables in {out}")
 

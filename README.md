@@ -1,0 +1,151 @@
+# lizard-start
+
+lizard-start is a cold-start IP for SKY130. It brings up a wireless condition-monitoring chip that
+harvests machine heat: from a thermoelectric harvester's 0.30 to 0.40 V behind 1 kOhm, with no
+battery, clock or reference, it charges a 20 pF capacitor and hands it to the gate-driver rail of
+a boost converter. A ring oscillator clocks a cross-coupled charge pump that fills the capacitor
+(VSTART). Two reference-less all-pMOS subthreshold detectors watch VSTART. D1 sets the trigger;
+D2 trips just above it, connects the load through a pMOS switch, raises PASS and stops the
+oscillator until VSTART falls back below D1. A strap selects the low range (for a low-threshold
+boost switch) or the high range (for an nfet_01v8 switch), and DISABLE, driven by the running
+boost converter, stops the oscillator and holds PASS.
+
+The detectors follow the capacitor pass-on scheme of "Startup Techniques for 95 mV Step-Up
+Converter by Capacitor Pass-On Scheme and VTH-Tuned Oscillator With Fixed Charge Programming"
+(Chen et al., IEEE JSSC, May 2012), section IV: a stack of diode-connected pMOS feeds a node VX
+that an off pMOS pulls down, and the trip is set by the ratio of the off current to the on
+current. Here every stacked and off device is one unit device (pfet_01v8, W 0.55, L 0.18), so the
+kit's threshold cancels and the trip rests on counts of units.
+
+This release is a first cut in transistors, simulated as schematics. The core is not drawn yet,
+the real-number model is not built, and several of the specification's limits are still missed.
+The results table below gives every row and `signoff/pending` lists what is open.
+
+## Block diagram
+
+```
+VIN ─┬──────────────┬──────────────────┐
+     │              │                  │
+  ┌──┴───┐  OSC  ┌──┴─────┐ CK, CKB ┌──┴─────┐ VSTART ┌───────────────────────┐ VOUT
+  │ ring ├──────►│ clkgen ├────────►│  pump  ├───┬───►│ core: D1  D2  latch   ├─────► load
+  └──┬───┘       └──┬─────┘         └────────┘   │    │ range select, switch  │
+     │ PASS,DISABLE │ PASS,DISABLE              ═╧═   └──┬──────┬──────┬───┬──┘
+     └──────────────┴────────────────────────── COUT ─────┘PASS  RANGE  DIS VSS
+                                                20 pF
+```
+
+| cell | file | what |
+|---|---|---|
+| ring | design/ring.sp | 15-stage current-starved ring, nfet_01v8_lvt and pfet_01v8_lvt at L 0.35 um, supplied from VIN; stage 1 is a NOR with PASS and DISABLE |
+| clkgen | design/clkgen.sp | complementary CK and CKB from OSC through matched chains; stopped, CK is held low and CKB high |
+| pump | design/pump.sp | six cross-coupled (Pelliconi) stages in Dickson series, 3.1 pF of cap_mim_m3_1 per side of each stage |
+| core | design/core.sp, design/detector.sp | D1, D2, RANGE and DISABLE readers, PASS latch, pMOS pass-on switch with its well on the higher of VSTART and VOUT |
+| top | design/lizard_start.sp | wires the cells and COUT (20 pF of cap_mim_m3_1 units) |
+
+## Ports of `lizard_start`
+
+| port | direction | level | use |
+|---|---|---|---|
+| VIN | in | 0.30 to 0.40 V | harvester input, behind its own 1 kOhm; supplies the ring, clkgen and the pump's first stage |
+| VOUT | out | VSTART when passed on | rail of the boost gate driver. Before pass-on the off switch leaks a little, so PASS, not VOUT, says when the rail is valid |
+| PASS | out | 0 or VSTART | high while the load is connected; the boost controller's enable |
+| RANGE | in | strap | tied to VIN: high range; tied to VSS or left open: low range |
+| DISABLE | in | 0, or the boost rail (0.55 to 1.8 V) | high stops the ring and clocks and holds PASS; an open pin reads low |
+| VSS | | 0 | ground and substrate |
+
+The load on VOUT must stay under 1.2 pF (the D2 - D1 gap times 20 pF over D2), because at
+pass-on it shares COUT's charge. The boost converter must keep its own output capacitor isolated
+from VOUT until it drives DISABLE high; the pass-on benches carry such an isolating device, off,
+with a discharged 1 nF rail behind it.
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/lizard_start.toml` on the
+schematic netlists (no layout is extracted yet, and no model exists yet); the table is the
+command's own `spec/table.md`, copied here. "Worst" is the worst value over the row's corners and
+points, and "Where" names that corner. A row marked "not measured" had at least one run that gave
+no figure; its measured points are listed in `signoff/pending`, with the reason. The specification's
+rows come first, then the project's own rows.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Ring oscillator frequency from a cold start at VIN 0.30 V | at least 1000 | 2277.3 | Hz | ss vdd=0.3 | 2277.3 | 4.503e+05 | met on the schematic |
+| Pump clock swing at VIN 0.30 V, at least 80% of VIN | at least 0.24 | 0.25962 | V | ff vdd=0.3 | 0.25962 | 0.29052 | met on the schematic |
+| Rate at which the pump charges the output capacitor from 0 V, at VIN 0.30 V | at least 0.2 | 0.058492 | V/ms | ss vdd=0.3 | 0.058492 | 0.73803 | missed on the schematic |
+| Low range: time from D1 - 50 mV to the load connected | at most 1000 |  | us |  |  |  | not measured |
+| High range: time from D1 - 50 mV to the load connected | at most 1000 |  | us |  |  |  | not measured |
+| Highest voltage on any node of the IP, low range, VIN 0.40 V | at most 1.95 |  | V |  |  |  | not measured |
+| Highest voltage on any node of the IP, high range, VIN 0.40 V | at most 1.95 |  | V |  |  |  | not measured |
+| D1 trip, low range | at least 0.5, at most 0.85 | 0.90497 | V | ff temp=70 | 0.58496 | 0.90497 | missed on the schematic |
+| D1 trip, high range | at least 0.95, at most 1.35 | 1.495 | V | ff temp=70 | 0.96497 | 1.495 | missed on the schematic |
+| D1 trip mismatch sigma, low range | at most 0.025 | 0.060523 | V | ss, sigma of 30 samples | 0.046383 | 0.060523 | missed on the schematic |
+| D1 trip mismatch sigma, high range | at most 0.025 |  | V |  |  |  | not measured |
+| D2 trip above D1, low range | at least 0.03, at most 0.15 | 0.040002 | V | ss temp=0 | 0.040002 | 0.11 | met on the schematic |
+| D2 trip above D1, high range | at least 0.03, at most 0.15 | 0.18 | V | ff temp=70 | 0.02 | 0.18 | missed on the schematic |
+| D1 and D2 together, below the trigger, low range | at most 20 | 3.1316 | nA | ff temp=70 | 0.0008005 | 3.1316 | met on the schematic |
+| D1 and D2 together, below the trigger, high range | at most 20 | 6.9108 | nA | ff temp=70 | 0.0028292 | 6.9108 | met on the schematic |
+| Average input current while pumping | at most 5 | 0.20349 | uA | tt vdd=0.3 | 0.20349 | 0.20349 | met on the schematic |
+| Input current with DISABLE asserted | at most 50 | 4.0543 | nA | tt vdd=0.3 | 4.0543 | 4.0543 | met on the schematic |
+| Cold start from 0 V to the load connected, high range, transistors | at most 2 | 2.2907 | ms | tt vdd=0.3 | 2.2907 | 2.2907 | missed on the schematic |
+| Time from input to pass-on, high range, typical (model) | at most 2 |  | ms |  |  |  | not measured |
+| Time from input to pass-on, high range, every corner (model) | at most 8 |  | ms |  |  |  | not measured |
+| Pump charge current at half the trigger, model against transistors | at most 20 |  | % |  |  |  | not measured |
+| Low range passes on from VIN 0.20 V | at most 1000 |  | us |  |  |  | not measured (stretch) |
+| Detector current below 5 nA, low range | at most 5 | 0.028063 | nA | tt | 0.028063 | 0.028063 | met on the schematic (stretch) |
+| Detector current below 5 nA, high range | at most 5 | 0.037424 | nA | tt | 0.037424 | 0.037424 | met on the schematic (stretch) |
+| PASS stays high once the boost rail at vdis, behind 10 kOhm, drives VOUT and DISABLE | at least 1 |  |  |  |  |  | not measured |
+| D2 above D1 in every mismatch sample, high range | at least 0.03, at most 0.15 | 0.25 | V | tt sample 15 | -0.060001 | 0.25 | missed on the schematic |
+| PASS never rises while VSTART is below the corner's static D1, start-up from 0 V | at most 0 | 0 |  | tt vdd=0.3 | 0 | 0 | met on the schematic |
+| PASS never rises while VSTART is below static D1, whole cold start | at most 0 | 0 |  | tt vdd=0.3 | 0 | 0 | met on the schematic |
+| PASS never rises while VSTART is below static D1, low-range pass-on | at most 0 |  |  |  |  |  | not measured |
+| PASS never rises while VSTART is below static D1, high-range pass-on | at most 0 |  |  |  |  |  | not measured |
+| After pass-on and a sag below D1, PASS clears and the ring restarts, low range | at least 1 |  |  |  |  |  | not measured |
+| After pass-on and a sag below D1, PASS clears and the ring restarts, high range | at least 1 |  |  |  |  |  | not measured |
+| D1 rising trip less its falling trip, low range | at most 0.05 | 0 | V | tt temp=0 | -0.010001 | 0 | met on the schematic |
+| D1 rising trip less its falling trip, high range | at most 0.05 | 0.040001 | V | ss temp=0 | -0.01 | 0.040001 | met on the schematic |
+| Pump current into VSTART held at 1.10 V, clocked at 36 kHz | at least 15 | 9.1227 | nA | ff vdd=0.3 | 9.1227 | 25.119 | missed on the schematic (stretch) |
+| Pump input current at that point, drivers' charge included | at most 2 | 0.39213 | uA | ff vdd=0.3 | 0.1239 | 0.39213 | met on the schematic (stretch) |
+
+In short: the oscillator starts and the pump charges at every corner, the input current limits
+are met with wide margin (0.20 uA pumping, 4.1 nA disabled, typical), and the detector current
+stays under 7 nA. Open are the trip windows at 70 C and the detectors' mismatch, the cold start
+(2.29 ms against 2 ms at typical), everything at ss, 0 C that needs the pump to reach D2 within
+1.1 ms (the ring runs at 2.3 kHz there), and the model rows.
+
+## Running
+
+The project needs these tools on the machine:
+
+- `signoff`, the sign-off command. It runs the benches at every corner and judges each figure
+  against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
+  signed off; `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
+- ngspice with the SKY130 kit under `$PDK_ROOT` (sky130A).
+- Python 3 with numpy and pytest.
+
+The test command, which CI runs through `.ci/run`:
+
+```
+make test
+```
+
+It runs the measurement code's tests, then `signoff run` on each configuration in `signoff/`.
+
+The main job, the whole cold start at typical with its figures:
+
+```
+make coldstart
+```
+
+`make gmid` rebuilds the gm/ID tables in `tables/gmid/` from the kit (about three minutes).
+
+## Files
+
+| folder | contents |
+|---|---|
+| design/ | one SPICE subcircuit file per block, and the top level |
+| benches/ | ngspice decks, one per bench of the configuration, and the load fixture |
+| tools/ | measure.py (figures from the decks' tables), gmid.py (device tables) |
+| tests/ | pytest tests of the measurement code; tests/cases/ holds their inputs, made by tests/cases/make_cases.py |
+| tables/gmid/ | gm/ID, current per um and threshold of the kit devices in use, generated by tools/gmid.py |
+| signoff/ | the configuration, the locked copy of the specification's limits, the pending list |
+| doc/ | the design review table and the design failures met |

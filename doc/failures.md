@@ -1,0 +1,103 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+schematic simulations in ngspice with the kit's models.
+
+## Detector
+
+**Stack and off-device of different widths gave no usable ratio.** A W 0.42 stack against a W 8
+off-device tripped at a few tens of mV per device. Cause: the kit's narrow-width effect; at L 0.18
+a W 1 device leaks 3.4e-13 A/um and a W 8 device 1.3e-14 A/um, so the width ratio cancelled.
+Fix: every stacked and off device is one unit device, and the ratio is a count of units.
+
+**Off-device at L 0.15 made VX a divider, not a trip.** VX followed VSENSE at a fixed fraction
+with no knee. Cause: DIBL; at L 0.15 the off current rises 8x from VDS 0.3 V to 1.0 V, so the
+off-device behaves as a diode. Fix: unit at L 0.18, where it rises 1.3x from 0.1 to 0.3 V.
+
+**ngspice's default gmin moved the trips.** With gmin 1e-12 S the high-range D1 was 90 mV higher
+and non-monotonic in temperature, because 1e-12 S across pA nodes is a real leak. Fix: the
+configuration sets gmin 1e-15 and rshunt 1e15 for every simulation.
+
+**Comparator false trip at low VSENSE, ff 70 C.** With an lvt or short nMOS on VX, its leakage at
+VX = 0 exceeded the one-unit reference, so D1 and D2 read high from VSENSE 0.3 V. Fix: an
+nfet_01v8 comparator that leaks less than the reference at every corner; the measurement ignores
+outputs below VSENSE 0.2 V, where every node follows VSENSE through leakage.
+
+**Trip spread over temperature is wider than kT/q.** From 0 C to 70 C the typical high-range D1
+moves from 0.96 V to 1.38 V (ratio 1.44; kT/q alone gives 1.26), which with process fills more
+than the 0.95 to 1.35 V window. Tried: unit lengths 0.15 to 0.2, bodies to each source, the off
+device's well to VSENSE, comparator devices of three flavours. None brought the ratio under 1.42.
+Open: the D1 rows stay pending.
+
+**Detector lag on a ramping VSTART.** At typical D2 fired 237 mV above its static trip in the
+high-range pass-on. Cause: VX gathers charge from the difference of two pA currents. Units of
+W 0.55 carry about 2x the current of W 1 units on half the capacitance, which cut the lag to
+about 140 to 160 mV. A probe of the typical pass-on showed where the rest goes: VX reaches 0.1 V
+85 us after VSTART crosses the static D2, but the comparator node then takes 270 to 320 us to
+fall from 90% to 50% of VSTART, because the comparator's current grows only as fast as VX
+does. Shorter first-inverter gates on that node did not help, and with L 0.15 and 0.18 gates the
+inverter's shoot-through stalled VSTART near 1.24 V. Open: regenerative feedback.
+
+**Cold start over 2 ms at typical.** The whole cold start passes on at 2.29 ms (limit 2 ms).
+VSTART reaches the static D2 near 1.9 ms; the detector lag above adds about 0.4 ms. Attempts:
+(1) pump capacitance doubled to 6.3 pF a side: no faster, see the pump entry; (2) detector units
+from W 1 to W 0.55: lag from 237 to about 150 mV; (3) forward body bias on the ring's nMOS:
+f(tt) up by a third, cold start 2.21 ms, and the clock swing at ff, 70 C, 0.30 V fell, so it was
+not kept; (4) shorter first-inverter gates in the detector output: no gain. Open in
+signoff/pending.
+
+## Simulation set-up
+
+**The kit's HSPICE compatibility mode made every .dc point of the detectors fall back to gmin
+stepping.** The reference sweep of a pass-on bench took 225 s with 322 gmin-stepping fallbacks,
+against 8 s and 2 with the mode off, with the same trip to the last digit. Fix: the configuration
+unsets ngbehavior after the kit's start-up file; no device here uses nf.
+
+**The reference sweep solved the whole running IP.** With VIN at its level during the .dc of the
+reference core, every point solved the ring as well. Fix: VIN is held at 0 V for the sweep and
+raised by alterparam before the transient.
+
+## Core logic
+
+**PASS undriven at power-up, switch half on.** During a cold start, with VSTART under 0.5 V, PASS
+sat at 0.1 to 0.17 V and the switch's gate lagged VSTART, so about 4 nA of pump current leaked
+into the load. Cause: pfet_01v8 at L 0.5 to 2 has |Vth| near 0.9 V, so the latch and buffers
+could not pull up. Fix: logic pMOS at L 0.18.
+
+**PASS rectified to 0.19 V, ring half stopped.** Before VSTART could drive PASS, clock coupling
+into the high-impedance net held it at 0.19 V, where the ring's first-stage NOR conducts. Fix: a
+weak lvt pull-down in the ring, gated by VIN.
+
+## Oscillator and clocks
+
+**Clock generator stuck at tt.** Cross-coupled keepers with lvt pMOS each passed about 140 nA at
+0.30 V, so the chain's nMOS could not flip them. Fix: nMOS-only cross-coupled pull-downs.
+
+**Clock generator latched at ff, 70 C, 0.40 V.** 80 um cross-coupled pull-downs outran the
+inverter pMOS there. Fix: 8 um, with 0.83% skew at tt.
+
+**Ring stopped at ff, 70 C, 0.30 V.** The nMOS could not pull low against the lvt pMOS, whose
+threshold is 0.07 V there. Fix: two stacked lvt pMOS behind a pfet_01v8 starving device, and an
+nMOS at least 1.5 times the starving device's width.
+
+**Both clock phases held low discharge the pump.** With equal phases a cross-coupled cell turns
+both its switches half on. Fix: stopped, CK is held low and CKB high.
+
+**Faster ring variants failed.** Forward body bias on the ring nMOS raised f(tt) by a third but cut
+the clock swing at ff, 70 C, 0.30 V to 0.17 V; four-times-wider stages and gate-tied bodies gave
+no gain, because the L 0.35 lvt nMOS sets the ratio of current to gate capacitance. Open: the
+ring runs at about 36 kHz at tt and 2.3 kHz at ss, 0 C.
+
+## Pump
+
+**Kit parameter names clashed.** Subcircuit parameters named wn, ln, wp, lp gave "Undefined
+parameter swx_nrds". Fix: renamed.
+
+**An included file's first line was read as a device.** Fix: design files begin with a comment.
+
+**pMOS at L 0.5 limited the stage at ss.** Fix: minimum L 0.35 gives 5x the current for the same
+leakage per um; the nMOS then limit and are 40 um wide.
+
+**Doubling the flying capacitors did not speed the cold start.** Cause: the pump's own fill
+charge grows with C (about 2C times the sum of (k/N)^2 seen at the output), so with a slow clock
+the time to a level is set mostly by the frequency. The 6.3 pF per side was kept.
