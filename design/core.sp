@@ -5,8 +5,8 @@
 
 * range strap reader
 * RANGE is VIN (0.30 to 0.40 V) for the high range, so an nfet_01v8 in weak inversion reads it
-* against two units of pMOS leakage: tables/gmid/nfet_01v8_l0.5.csv gives 4e-10 A against
-* 2e-12 A at tt and keeps at least 3x either way at ss 0 C and ff 70 C.
+* against two detector units of pMOS leakage: 2.4e-10 A against about 4e-12 A at tt
+* (tables/gmid/nfet_01v8_l0.5.csv, pfet_01v8_w0.55_l0.18.csv).
 XMrange rb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrangeup1 rb VSTART VSTART VSTART detector_unit
 Xrangeup2 rb VSTART VSTART VSTART detector_unit
@@ -20,8 +20,8 @@ XD1 VSTART rh d1 d1b VSS detector_d1
 XD2 VSTART rh d2 d2b VSS detector_d2
 
 * DISABLE reader
-* It must read 0.55 V as high at ss 0 C, where nfet_01v8 at L 0.5 still passes about 1e-7 A/um
-* against two units of leakage.
+* It must read 0.55 V as high at ss, 0 C, where nfet_01v8 at L 0.5 still passes 3e-8 A/um
+* (tables/gmid/nfet_01v8_l0.5.csv) against two units of leakage.
 XMdis disb DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdisup1 disb VSTART VSTART VSTART detector_unit
 Xdisup2 disb VSTART VSTART VSTART detector_unit
@@ -56,8 +56,8 @@ XMgp gate PASS VSTART VSTART sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 
 XMgn gate PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass-on switch
-* L 0.2 holds its leakage at ff 70 C under 0.5 nA for 40 um (9.7e-12 A/um from the L sweep of
-* tools/gmid.py), where L 0.15 would leak 160 nA.
+* L 0.2 holds its leakage at ff, 70 C under 1 nA for 40 um (2.0e-11 A/um at |VDS| 1 V,
+* tables/gmid/pfet_01v8_l0.2.csv), where L 0.15 would leak 160 nA (pfet_01v8_l0.15.csv).
 XMsw1 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsw2 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsw3 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
