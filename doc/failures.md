@@ -43,8 +43,10 @@ VSTART reaches the static D2 near 1.9 ms; the detector lag above adds about 0.4 
 (1) pump capacitance doubled to 6.3 pF a side: no faster, see the pump entry; (2) detector units
 from W 1 to W 0.55: lag from 237 to about 150 mV; (3) forward body bias on the ring's nMOS:
 f(tt) up by a third, cold start 2.21 ms, and the clock swing at ff, 70 C, 0.30 V fell, so it was
-not kept; (4) shorter first-inverter gates in the detector output: no gain. Open in
-signoff/pending.
+not kept; (4) shorter first-inverter gates in the detector output: no gain; (5) a stronger
+first-inverter pull-up, so that the inverter flips earlier on the falling comparator node: its
+shoot-through stalled VSTART near 1.21 V and the typical high-range pass-on took 790 us instead
+of 658 us. Open in signoff/pending.
 
 ## Simulation set-up
 
