@@ -1,10 +1,12 @@
 """Measure tests"""
 
+import atexit
 import os
 import pathlib
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -17,12 +19,24 @@ MEASURE = ROOT / "tools" / "measure.py"
 # keep tools/ free of compiled files
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(MEASURE.parent))
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
 import measure  # noqa: E402
+
+# binary raw cases are made here rather than committed
+RAW = pathlib.Path(tempfile.mkdtemp(prefix="measure_raw_"))
+atexit.register(shutil.rmtree, RAW, ignore_errors=True)
+make_cases.make_raw_cases(RAW)
+
+
+def case_dir(case):
+    """Folder of a case: the committed tree, or the raw cases made for this run."""
+    return (RAW if case.startswith("vmax/") else CASES) / case
 
 
 def figures(capsys, kind, case):
     """Figures printed by the command for one case, each line checked as 'name = number'."""
-    code = measure.main([kind, "--dir", str(CASES / case)])
+    code = measure.main([kind, "--dir", str(case_dir(case))])
     out, err = capsys.readouterr()
     assert code == 0, err
     values = {}
@@ -104,7 +118,7 @@ def test_passon(capsys, case, expected):
 @pytest.mark.parametrize("case, node, moment", [("vmax/normal", "v(xip.vstart)", "3e-06"), ("vmax/swapped", "v(xip.xcore.sense)", "5e-06")])
 def test_vmax(capsys, case, node, moment):
     assert figures(capsys, "vmax", case) == approx({"vmax_v": 1.234}, rel=1e-6)
-    measure.main(["vmax", "--dir", str(CASES / case)])
+    measure.main(["vmax", "--dir", str(case_dir(case))])
     assert f"{node} at {moment} s" in capsys.readouterr().err
 
 
@@ -174,10 +188,10 @@ def runs(tmp_path_factory):
     """Results of every command run below, started together because each one pays for a numpy import."""
     commands = {}
     for kind, case, _ in FAILURES:
-        commands[case] = ([MEASURE, kind, "--dir", CASES / case], {})
+        commands[case] = ([MEASURE, kind, "--dir", case_dir(case)], {})
     for kind, missing in MISSING:
         folder = tmp_path_factory.mktemp(kind)
-        shutil.copytree(CASES / kind / "normal", folder, dirs_exist_ok=True)
+        shutil.copytree(case_dir(f"{kind}/normal"), folder, dirs_exist_ok=True)
         (folder / missing).unlink()
         commands[f"{kind} without {missing}"] = ([MEASURE, kind, "--dir", folder], {})
     commands["no folder"] = ([MEASURE, "disabled"], {})
