@@ -16,6 +16,12 @@ Vstrap strap 0 {vdd}
 Xip vin vout pass vin disable 0 lizard_start
 Xload vout 0 load_fixture
 
+* boost rail at {vdis} behind 10 kOhm, connected to VOUT by a pMOS 10 us after PASS rises
+Vrail railsource 0 {vdis}
+Rrail railsource rail 10k
+Vrailgate railgate 0 pwl(0 2.5 {tconnect} 2.5 {tconnect+1u} -1.2)
+XMrail vout railgate rail rail sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * static trips of this corner, from a copy of the core
 Vsense sense 0 0
 Xreference sense refout refpass strap disable 0 core
@@ -49,7 +55,7 @@ reset
 
 * pass-on, found first; then the same run again with the boost rail and DISABLE taking over
 * 10 us after PASS rises, for 200 us
-save v(xip.vstart) v(pass) v(vout) v(disable)
+save v(xip.vstart) v(pass) v(vout) v(disable) v(rail)
 stop when v(pass) > 0.3
 tran 0.1u 1.1m
 let tnow = time[length(time)-1]

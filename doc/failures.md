@@ -50,6 +50,16 @@ of 658 us. Open in signoff/pending.
 
 ## Simulation set-up
 
+**The hand-over bench did not connect the boost rail.** Built from the pass-on bench by a text
+substitution that did not match, it raised DISABLE but left out the rail and its switch, so its
+first figures (held at tt, dropped at ff) tested no hand-over. Found by probing VOUT, which
+never moved toward the rail. Fix: the rail, its 10 kOhm and the connecting pMOS are in the bench;
+at tt a 1.0 V rail, below D1, now holds VSTART and PASS stays high.
+
+**A device named in a deck cannot be altered under the sign-off tool.** The tool renumbers
+devices, so `alter vconnect` failed. Fix: the hand-over bench finds PASS in a first run, sets the
+connection time by alterparam and reruns.
+
 **The kit's HSPICE compatibility mode made every .dc point of the detectors fall back to gmin
 stepping.** The reference sweep of a pass-on bench took 225 s with 322 gmin-stepping fallbacks,
 against 8 s and 2 with the mode off, with the same trip to the last digit. Fix: the configuration
