@@ -20,17 +20,8 @@ Xload vout 0 load_fixture
 Vsense sense 0 0
 Xreference sense refout refpass strap disable 0 core
 
-* COUT 50 mV below D1; the pump's stages on the linear profile from VIN to VSTART
-.ic v(xip.vstart)={vpre}
-.ic v(xip.xpump.tap1)={vdd+(vpre-vdd)*1/6} v(xip.xpump.tap2)={vdd+(vpre-vdd)*2/6}
-.ic v(xip.xpump.tap3)={vdd+(vpre-vdd)*3/6} v(xip.xpump.tap4)={vdd+(vpre-vdd)*4/6}
-.ic v(xip.xpump.tap5)={vdd+(vpre-vdd)*5/6}
-.ic v(xip.xpump.xstage1.flying_a)={vdd} v(xip.xpump.xstage1.flying_b)={vdd+(vpre-vdd)*1/6}
-.ic v(xip.xpump.xstage2.flying_a)={vdd+(vpre-vdd)*1/6} v(xip.xpump.xstage2.flying_b)={vdd+(vpre-vdd)*2/6}
-.ic v(xip.xpump.xstage3.flying_a)={vdd+(vpre-vdd)*2/6} v(xip.xpump.xstage3.flying_b)={vdd+(vpre-vdd)*3/6}
-.ic v(xip.xpump.xstage4.flying_a)={vdd+(vpre-vdd)*3/6} v(xip.xpump.xstage4.flying_b)={vdd+(vpre-vdd)*4/6}
-.ic v(xip.xpump.xstage5.flying_a)={vdd+(vpre-vdd)*4/6} v(xip.xpump.xstage5.flying_b)={vdd+(vpre-vdd)*5/6}
-.ic v(xip.xpump.xstage6.flying_a)={vdd+(vpre-vdd)*5/6} v(xip.xpump.xstage6.flying_b)={vpre}
+* COUT 50 mV below D1, set by vpre below; the pump's stages on their profile
+.include precharge.sp
 
 .control
 set num_threads=1
