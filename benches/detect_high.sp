@@ -9,7 +9,7 @@ Vsense vsense 0 0
 Vdisable disable 0 0
 
 * core alone, RANGE strapped
-Xcore vsense vout pass vin disable 0 core
+Xcore vsense vout pass hold vin disable 0 core
 Xload vout 0 load_fixture
 
 .control

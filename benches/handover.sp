@@ -24,7 +24,7 @@ XMrail vout railgate rail rail sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8
 
 * static trips of this corner, from a copy of the core
 Vsense sense 0 0
-Xreference sense refout refpass strap disable 0 core
+Xreference sense refout refpass refhold strap disable 0 core
 
 * COUT 50 mV below D1, set by vpre below; the pump's stages on their profile
 .include precharge.sp

@@ -18,7 +18,7 @@ Xload vout 0 load_fixture
 
 * static trips of this corner, from a copy of the core
 Vsense sense 0 0
-Xreference sense refout refpass strap disable 0 core
+Xreference sense refout refpass refhold strap disable 0 core
 
 * COUT 50 mV below D1, set by vpre below; the pump's stages on their profile
 .include precharge.sp

@@ -3,7 +3,7 @@
 .ic v(xip.vstart)={vpre}
 .ic v(xip.xpump.tap1)={vdd+(vpre-vdd)*1/6} v(xip.xpump.tap2)={vdd+(vpre-vdd)*2/6}
 .ic v(xip.xpump.tap3)={vdd+(vpre-vdd)*3/6} v(xip.xpump.tap4)={vdd+(vpre-vdd)*4/6}
-.ic v(xip.xpump.tap5)={vdd+(vpre-vdd)*5/6}
+.ic v(xip.xpump.tap5)={vdd+(vpre-vdd)*5/6} v(xip.xpump.pumped)={vpre}
 .ic v(xip.xpump.xstage1.flying_a)={vdd} v(xip.xpump.xstage1.flying_b)={vdd+(vpre-vdd)*1/6}
 .ic v(xip.xpump.xstage2.flying_a)={vdd+(vpre-vdd)*1/6} v(xip.xpump.xstage2.flying_b)={vdd+(vpre-vdd)*2/6}
 .ic v(xip.xpump.xstage3.flying_a)={vdd+(vpre-vdd)*2/6} v(xip.xpump.xstage3.flying_b)={vdd+(vpre-vdd)*3/6}

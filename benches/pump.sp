@@ -20,7 +20,9 @@ rclock_bar clock_bar_source clock_bar 3k
 * output held
 .param vhold=0.6
 vstart output 0 {vhold}
-xpump input clock clock_bar output 0 pump
+* pump running: hold low
+vhold hold 0 0
+xpump input clock clock_bar hold output 0 pump
 
 * start near the pumping profile
 .ic v(xpump.tap1)={vdd+(vhold-vdd)/6} v(xpump.tap2)={vdd+2*(vhold-vdd)/6} v(xpump.tap3)={vdd+3*(vhold-vdd)/6}

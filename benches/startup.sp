@@ -14,7 +14,7 @@ Xload vout 0 load_fixture
 * static D1 of this corner, from a copy of the core strapped the same way
 Vstrap strap 0 {vdd}
 Vsense sense 0 0
-Xreference sense refout refpass strap disable 0 core
+Xreference sense refout refpass refhold strap disable 0 core
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * lizard-start core: detectors, range select, PASS latch and pass-on switch
 .include detector.sp
 
-.subckt core VSTART VOUT PASS RANGE DISABLE VSS
+.subckt core VSTART VOUT PASS HOLD RANGE DISABLE VSS
 
 * range strap reader
 * RANGE is VIN (0.30 to 0.40 V) for the high range, so an nfet_01v8 in weak inversion reads it
@@ -55,6 +55,13 @@ XMpn PASS qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMgp gate PASS VSTART VSTART sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgn gate PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* pump hold, high while PASS or DISABLE is high
+* It cuts the stopped pump off VSTART, so its output devices cannot drain COUT back into VIN.
+XMholdp1 HOLD qb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMholdp2 HOLD disb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMholdn1 HOLD qb h1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMholdn2 h1 disb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * pass-on switch
 * L 0.2 holds its leakage at ff, 70 C under 1 nA for 40 um (2.0e-11 A/um at |VDS| 1 V,
 * tables/gmid/pfet_01v8_l0.2.csv), where L 0.15 would leak 160 nA (pfet_01v8_l0.15.csv).
@@ -75,4 +82,5 @@ Cq q VSS 1f
 Cqb qb VSS 1f
 Cgate gate VSS 5f
 Cwell well VSS 2f
+Chold HOLD VSS 2f
 .ends

@@ -7,8 +7,8 @@
 .subckt lizard_start VIN VOUT PASS RANGE DISABLE VSS
 Xring VIN osc PASS DISABLE VSS ring
 Xclkgen VIN osc ck ckb PASS DISABLE VSS clkgen
-Xpump VIN ck ckb vstart VSS pump
-Xcore vstart VOUT PASS RANGE DISABLE VSS core
+Xpump VIN ck ckb hold vstart VSS pump
+Xcore vstart VOUT PASS hold RANGE DISABLE VSS core
 
 * COUT, 20 pF of MIM units
 XCout1 vstart VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

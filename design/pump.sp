@@ -40,13 +40,21 @@ cwire_out OUT VSS 3f
 * 3.1 pF a side: with the ring at about 36 kHz at tt, f C / N is 19 nA/V. Twice the capacitance
 * gave no faster cold start, because the stages' own fill charge grows with C, and it cut the
 * clock swing at ff, 70 C, 0.30 V below 0.24 V.
-.subckt pump VIN CK CKB VSTART VSS
+.subckt pump VIN CK CKB HOLD VSTART VSS
 xstage1 VIN tap1 CK CKB VSS pump_stage
 xstage2 tap1 tap2 CK CKB VSS pump_stage
 xstage3 tap2 tap3 CK CKB VSS pump_stage
 xstage4 tap3 tap4 CK CKB VSS pump_stage
 xstage5 tap4 tap5 CK CKB VSS pump_stage
-xstage6 tap5 VSTART CK CKB VSS pump_stage
+xstage6 tap5 pumped CK CKB VSS pump_stage
+
+* output isolator, off while HOLD is high
+* A stopped stage's lvt output pMOS has VSG = 0 and passes about 0.3 uA at ff, 70 C back
+* towards VIN. The pfet_01v8 at L 0.2 leaks 2e-11 A/um there (tables/gmid/pfet_01v8_l0.2.csv).
+* Its well sits on VSTART: while pumping, the pumped side's junction conducts forward into VSTART,
+* the pumping direction; stopped, it is reverse biased.
+xisolate pumped HOLD VSTART VSTART sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_pumped pumped VSS 3f
 
 * clock wire estimate
 cwire_ck CK VSS 10f
