@@ -17,10 +17,11 @@ Xload vout 0 load_fixture
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save i(vin) v(disable) v(xip.osc)
+save i(vin) v(disable) v(xip.osc) v(xip.vstart)
 tran 0.2u 700u
 let iin = -i(vin)
-wrdata disabled.txt iin
+let vstart = v(xip.vstart)
+wrdata disabled.txt iin vstart
 echo "t_from 400e-6" > levels.txt
 .endc
 .end

@@ -16,6 +16,10 @@ Vstrap strap 0 {vdd}
 Xip vin vout pass vin disable 0 lizard_start
 Xload vout 0 load_fixture
 
+* the load fixture's sink at 1.2 V, printed as a check of its bias
+Vsinkcheck sinkcheck 0 1.2
+Xsinkcheck sinkcheck 0 load_fixture
+
 * static trips of this corner, from a copy of the core
 Vsense sense 0 0
 Xreference sense refout refpass refhold strap disable 0 core
@@ -29,11 +33,13 @@ set wr_vecnames
 set wr_singlescale
 
 * static D1 and D2
-save v(xreference.d1) v(xreference.d2) v(sense)
-dc vsense 0.2 1.8 0.01
+save v(xreference.d1) v(xreference.d2) v(sense) i(vsinkcheck)
+dc vsense 0.2 1.8 0.005
 let half = v(sense)/2
 meas dc d1_static when v(xreference.d1)=half rise=1 from=0.2
 meas dc d2_static when v(xreference.d2)=half rise=1 from=0.2
+let sink_na = -i(vsinkcheck)[0]*1e9
+echo "sink_na = $&sink_na"
 let vstart0 = d1_static - 0.05
 echo "d1_static_v $&d1_static" > levels.txt
 echo "d2_static_v $&d2_static" >> levels.txt

@@ -70,9 +70,25 @@ XMsw2 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=
 XMsw3 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsw4 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* turn-off charge cancel
+* Half the switch's width, gated by PASS, which falls as the switch's gate rises: its channel and
+* overlap charge take back most of what the switch throws onto VOUT at turn-off (0.18 V of kick
+* at ff, 70 C without it, 0.04 V with it). Its well is its own, on VOUT, so PASS's rise does not
+* couple into the switch's well.
+XMcancel VOUT PASS VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * switch well to the higher of VSTART and VOUT
-XMwell1 well VOUT VSTART well sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMwell2 well VSTART VOUT well sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt pairs conduct with 0.1 V between VSTART and VOUT; the first cut's L 0.5 pfet_01v8 pair
+* needed 0.9 V, and VOUT's jump at pass-on left the well 0.25 V above both. The VOUT side has a
+* pfet_01v8 in series, gated like the switch, because an lvt device at VSG = 0 would leak about
+* 60 nA into VOUT at ff, 70 C before pass-on.
+XMwell1 well VOUT VSTART well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwell2 well VSTART wellcut well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwellcut wellcut gate VOUT well sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* n-well junctions to the substrate
+Xwelldiode VSS well sky130_fd_pr__model__parasitic__diode_pd2nw area=150 perim=60
+Xcanceldiode VSS VOUT sky130_fd_pr__model__parasitic__diode_pd2nw area=80 perim=50
 
 * wire estimate
 Crb rb VSS 0.5f

@@ -106,8 +106,8 @@ PASSON_BASE = {"t_pass_us": 11.37, "d2_dynamic_v": 0.6637}
 
 
 @pytest.mark.parametrize("case, expected", [
-    ("passon/normal", {"early_pass": 0, "restarted": 1, "d1_release_v": 0.6013}),
-    ("passon/stuck", {"early_pass": 1, "restarted": 0, "d1_release_v": 0.6013}),
+    ("passon/normal", {"early_pass": 0, "restarted": 1, "d1_release_v": 0.6013, "vout_kick_v": 0.0382}),
+    ("passon/stuck", {"early_pass": 1, "restarted": 0, "d1_release_v": 0.6013, "vout_kick_v": 0.008}),
     ("passon/stays_high", {"early_pass": 0, "restarted": 0}),
 ])
 def test_passon(capsys, case, expected):
@@ -128,7 +128,17 @@ def test_coldstart(capsys, case, early_pass):
 
 
 def test_disabled(capsys):
-    assert figures(capsys, "disabled", "disabled/normal") == approx({"iin_na": 14.0}, rel=1e-6)
+    assert figures(capsys, "disabled", "disabled/normal") == approx({"iin_na": 14.0, "vstart_droop_mv": 6.5}, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, delay", [("release/normal", 6.43), ("release/low_d1", 1.43)])
+def test_release(capsys, case, delay):
+    # a lower D1 is crossed later, so PASS clears sooner after it
+    assert figures(capsys, "release", case) == approx({"pass_clear_us": delay}, rel=1e-6)
+
+
+def test_leakage(capsys):
+    assert figures(capsys, "leakage", "leakage/normal") == approx({"leak_na": 4.5}, rel=1e-6)
 
 
 @pytest.mark.parametrize("case, held", [("handover/normal", 1), ("handover/dropped", 0)])
@@ -160,8 +170,13 @@ FAILURES = [
     ("coldstart", "coldstart/no_load", "the load was not connected"),
     ("disabled", "disabled/few_points", "fewer than 2 points"),
     ("handover", "handover/no_level", "no level t_connect"),
+    ("release", "release/never_clears", "PASS never clears"),
+    ("release", "release/above_d1", "never falls through the static D1"),
+    ("leakage", "leakage/not_passed", "PASS is not high at 0.00025 s"),
+    ("leakage", "leakage/few_points", "fewer than 2 points"),
 ]
-COLUMNS = {"detect": "isense", "startup": "ckb", "passon": "osc", "coldstart": "vout", "disabled": "iin", "handover": "pass"}
+COLUMNS = {"detect": "isense", "startup": "ckb", "passon": "osc", "coldstart": "vout", "disabled": "iin", "handover": "pass",
+           "release": "pass", "leakage": "icore"}
 for kind in [kind for kind in measure.KINDS if kind != "vmax"]:
     FAILURES.append((kind, f"{kind}/garbled", "line 10 holds a field that is not a number"))
     message = f"no column '{COLUMNS[kind]}'" if kind in COLUMNS else "first column is 'time_'"
@@ -180,6 +195,10 @@ MISSING = [
     ("disabled", "levels.txt"),
     ("handover", "handover.txt"),
     ("handover", "levels.txt"),
+    ("release", "release.txt"),
+    ("release", "levels.txt"),
+    ("leakage", "leakage.txt"),
+    ("leakage", "levels.txt"),
 ]
 
 
@@ -244,7 +263,7 @@ def test_failing_second_kind_prints_nothing(runs):
 
 def test_folder_from_the_environment(runs):
     code, out, err = runs["folder from the environment"]
-    assert (code, out) == (0, "iin_na = 14\n")
+    assert (code, out) == (0, "iin_na = 14\nvstart_droop_mv = 6.5\n")
 
 
 def test_cases_match_their_generator(runs):

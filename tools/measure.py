@@ -15,6 +15,8 @@ PASS_MIN_VSTART = 0.1
 TRIP_MARGIN = 0.025
 SENSE_FLOOR = 0.2
 PERIODS = 10
+KICK_BEFORE = 2e-6
+KICK_AFTER = 10e-6
 
 
 class MeasureError(Exception):
@@ -118,6 +120,15 @@ def crossings(x, y, direction):
 def check_inside(time, moment, name):
     if not time[0] <= moment < time[-1]:
         raise MeasureError(f"{name} = {moment:g} s is outside the table's {time[0]:g} to {time[-1]:g} s")
+
+
+def points_after(time, moment, name):
+    """Mask of the points from moment to the end, at least two of them."""
+    check_inside(time, moment, name)
+    after = time >= moment
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"fewer than 2 points from {name} = {moment:g} s to the end")
+    return after
 
 
 def average(time, values, start, end):
@@ -283,7 +294,24 @@ def passon(directory):
     note(f"PASS falls at {fall:g} s, oscillator midpoint crossings after it: {swings}")
     figures.append(("restarted", int(swings >= 2)))
     figures.append(("d1_release_v", np.interp(fall, time, vstart)))
+    figures.append(("vout_kick_v", kick(table, fall)))
     return figures
+
+
+def window_max(time, values, start, end):
+    """Largest value from start to end, the interpolated ends included."""
+    inside = values[(time > start) & (time < end)]
+    ends = np.interp([start, end], time, values)
+    return max(np.max(inside, initial=-np.inf), ends.max())
+
+
+def kick(table, fall):
+    """VOUT's highest point around PASS's fall, above VSTART at the fall."""
+    time = table["time"]
+    if time[-1] < fall + KICK_AFTER:
+        raise MeasureError(f"the table ends {(time[-1] - fall) * 1e6:g} us after PASS falls, before the kick window closes")
+    highest = window_max(time, table["vout"], max(time[0], fall - KICK_BEFORE), fall + KICK_AFTER)
+    return highest - np.interp(fall, time, table["vstart"])
 
 
 def read_raw(path):
@@ -370,13 +398,50 @@ def disabled(directory):
     levels = read_levels(directory / "levels.txt", ["t_from"])
     time = table["time"]
     start = levels["t_from"]
-    check_inside(time, start, "t_from")
-    if np.count_nonzero(time >= start) < 2:
-        raise MeasureError(f"fewer than 2 points from t_from = {start:g} s to the end")
+    after = points_after(time, start, "t_from")
     current = average(time, table["iin"], start, time[-1])
     if current < 0:
         note("iin averages below zero: current flows back out of VIN")
-    return [("iin_na", current * 1e9)]
+    figures = [("iin_na", current * 1e9)]
+
+    # VSTART's droop while DISABLE holds the pump, from its highest point to the end
+    if "vstart" in table:
+        highest = window_max(time, table["vstart"], start, time[-1])
+        figures.append(("vstart_droop_mv", (highest - table["vstart"][after][-1]) * 1e3))
+    return figures
+
+
+def release(directory):
+    """Delay from VSTART falling through the static D1 to PASS clearing, after a pass-on."""
+    table = read_table(directory / "release.txt", ["time", "vstart", "pass"])
+    levels = read_levels(directory / "levels.txt", ["d1_static_v"])
+    time, vstart = table["time"], table["vstart"]
+    rise = pass_rise(table, time[0])
+    if rise is None:
+        raise MeasureError("PASS never rises")
+    fall = pass_fall(table, rise)
+    if fall is None:
+        raise MeasureError("PASS never clears after it rises")
+    through = crossings(time, vstart - levels["d1_static_v"], -1)
+    through = through[through > rise]
+    if not len(through):
+        raise MeasureError(f"VSTART never falls through the static D1 ({levels['d1_static_v']:g} V) after PASS rises")
+    note(f"PASS rises at {rise:g} s, VSTART falls through D1 at {through[0]:g} s, PASS clears at {fall:g} s")
+    return [("pass_clear_us", (fall - through[0]) * 1e6)]
+
+
+def leakage(directory):
+    """Current drawn from COUT by all but the core, averaged with PASS high and the clocks stopped."""
+    table = read_table(directory / "leakage.txt", ["time", "vstart", "pass", "iip", "icore"])
+    levels = read_levels(directory / "levels.txt", ["t_from"])
+    time = table["time"]
+    start = levels["t_from"]
+    after = points_after(time, start, "t_from")
+    low = after & (table["pass"] <= table["vstart"] / 2)
+    if np.any(low):
+        raise MeasureError(f"PASS is not high at {time[low][0]:g} s, after t_from: the IP has not passed on")
+    current = average(time, table["iip"] - table["icore"], start, time[-1])
+    return [("leak_na", current * 1e9)]
 
 
 def handover(directory):
@@ -384,11 +449,7 @@ def handover(directory):
     table = read_table(directory / "handover.txt", ["time", "vstart", "pass"])
     levels = read_levels(directory / "levels.txt", ["t_connect"])
     time = table["time"]
-    start = levels["t_connect"]
-    check_inside(time, start, "t_connect")
-    after = time >= start
-    if np.count_nonzero(after) < 2:
-        raise MeasureError(f"fewer than 2 points from t_connect = {start:g} s to the end")
+    after = points_after(time, levels["t_connect"], "t_connect")
     held = bool(np.all(table["pass"][after] > table["vstart"][after] / 2))
     if not held:
         drop = time[after][np.argmax(table["pass"][after] <= table["vstart"][after] / 2)]
@@ -404,6 +465,8 @@ KINDS = {
     "coldstart": coldstart,
     "disabled": disabled,
     "handover": handover,
+    "release": release,
+    "leakage": leakage,
 }
 
 

@@ -173,16 +173,17 @@ def make_startup(folder):
     garble(folder, "normal", "startup.txt", "ckb")
 
 
-# passon: PASS rises at 13.37 us (VSTART 0.6637 V) and falls at 31.175 us (0.6013 V)
+# passon: PASS rises at 13.37 us (VSTART 0.6637 V) and falls at 31.175 us (0.6013 V); VOUT peaks
+# 0.0382 V above that at 32.2 us, or with no kick 0.008 V above it 2 us before the fall
 
 def make_passon(folder):
-    time = np.arange(361) * 0.1 * US
+    time = np.arange(451) * 0.1 * US
     start, rise, fall = 2 * US, 13.37 * US, 31.175 * US
     vstart = np.where(time < start, 0.55, 0.55 + 10000 * (time - start))
     vstart = np.where(time <= 14 * US, vstart, 0.67 - 4000 * (time - 14 * US))
     ring = 0.15 + 0.12 * np.sin(2 * np.pi * 1e6 * time)
 
-    def run(falls=True, restarts=True, loaded=True):
+    def run(falls=True, restarts=True, loaded=True, kicked=True):
         if falls:
             pass_ = edge(np.minimum(time - rise, fall - time), 0, 0.5 / US, vstart / 2, 0, vstart)
         else:
@@ -193,11 +194,13 @@ def make_passon(folder):
         elif falls:
             osc = np.where(time > fall + 0.5 * US, 0.27, osc)
         vout = vstart * np.clip((time - rise) / (5 * US), 0, 1) if loaded else np.zeros_like(time)
+        if kicked:
+            vout = vout + 0.0423 * np.clip(1 - np.abs(time - 32.2 * US) / US, 0, 1)
         return {"passon.txt": {"time": time, "vstart": vstart, "vout": vout, "pass": pass_, "osc": osc}}
 
     levels = {"d1_static_v": 0.60, "d2_static_v": 0.65, "t_start": start}
     save(folder, "normal", run(), levels)
-    save(folder, "stuck", run(restarts=False), {"d1_static_v": 0.70, "t_start": start})
+    save(folder, "stuck", run(restarts=False, kicked=False), {"d1_static_v": 0.70, "t_start": start})
     save(folder, "stays_high", run(falls=False), levels)
     save(folder, "no_load", run(loaded=False), levels)
     save(folder, "already_high", run(), {"d1_static_v": 0.60, "t_start": 20 * US}, rows=250)
@@ -271,7 +274,8 @@ def make_coldstart(folder):
     garble(folder, "normal", "coldstart.txt", "vout")
 
 
-# disabled: 5 uA while running, then 10 nA with a 10 us spike to 90 nA every 100 us, 14 nA on average
+# disabled: 5 uA while running, then 10 nA with a 10 us spike to 90 nA every 100 us, 14 nA on average;
+# VSTART peaks at 0.805 V after DISABLE and ends at 0.7985 V
 
 def make_disabled(folder):
     period = np.union1d(np.arange(0, 100, 10), np.arange(40, 50, 1)) * US
@@ -279,7 +283,8 @@ def make_disabled(folder):
     phase = (time - 1e-3) % (100 * US)
     spikes = 10 * NA + 80 * NA * np.clip(1 - np.abs(phase - 45 * US) / (5 * US), 0, 1)
     iin = np.where(time < 1e-3, 5 * UA, spikes)
-    table = {"disabled.txt": {"time": time, "iin": iin}}
+    vstart = np.interp(time, [0, 1e-3, 1.2e-3, 2e-3], [0, 0.8, 0.805, 0.7985])
+    table = {"disabled.txt": {"time": time, "iin": iin, "vstart": vstart}}
     save(folder, "normal", table, {"t_from": 1e-3})
     save(folder, "few_points", table, {"t_from": 1.995e-3})
     garble(folder, "normal", "disabled.txt", "iin")
@@ -304,6 +309,49 @@ def make_handover(folder):
     garble(folder, "normal", "handover.txt", "pass")
 
 
+# release: PASS rises at 10.37 us and clears at 27.43 us; VSTART falls at 10 V/ms from 1.1 V at 11 us,
+# through 1.0 V at 21 us and 0.95 V at 26 us
+
+def make_release(folder):
+    time = np.arange(601) * 0.1 * US
+    rise, fall = 10.37 * US, 27.43 * US
+    vstart = np.where(time < 11 * US, 1.0 + 0.1 * time / (11 * US), 1.1 - 1e4 * (time - 11 * US))
+
+    def run(clears=True):
+        if clears:
+            pass_ = edge(np.minimum(time - rise, fall - time), 0, 0.5 / US, vstart / 2, 0, vstart)
+        else:
+            pass_ = edge(time, rise, 0.5 / US, vstart / 2, 0, vstart)
+        return {"release.txt": {"time": time, "vstart": vstart, "pass": pass_}}
+
+    save(folder, "normal", run(), {"d1_static_v": 1.0})
+    save(folder, "low_d1", run(), {"d1_static_v": 0.95})
+    save(folder, "never_clears", run(clears=False), {"d1_static_v": 1.0})
+    save(folder, "above_d1", run(), {"d1_static_v": 0.4})
+    garble(folder, "normal", "release.txt", "pass")
+
+
+# leakage: the IP draws 3 nA more than the core at 200 us, rising to 6 nA at 300 us (4.5 nA on
+# average); PASS high from 30 us, or low again from 250 us
+
+def make_leakage(folder):
+    time = np.arange(301) * US
+    vstart = np.full_like(time, 1.25)
+    core = 20 * NA + 0.1 * NA * time / US
+
+    def run(drops=False):
+        pass_ = np.where(time < 30 * US, 0.0, 1.25)
+        if drops:
+            pass_[time >= 250 * US] = 0.0
+        extra = np.where(time < 200 * US, 3 * NA, 3 * NA + 3 * NA * (time - 200 * US) / (100 * US))
+        return {"leakage.txt": {"time": time, "vstart": vstart, "pass": pass_, "iip": core + extra, "icore": core}}
+
+    save(folder, "normal", run(), {"t_from": 200 * US})
+    save(folder, "not_passed", run(drops=True), {"t_from": 200 * US})
+    save(folder, "few_points", run(), {"t_from": 299.5 * US})
+    garble(folder, "normal", "leakage.txt", "icore")
+
+
 MAKERS = {
     "detect": make_detect,
     "startup": make_startup,
@@ -311,6 +359,8 @@ MAKERS = {
     "coldstart": make_coldstart,
     "disabled": make_disabled,
     "handover": make_handover,
+    "release": make_release,
+    "leakage": make_leakage,
 }
 
 
