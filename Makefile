@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff coldstart gmid
+.PHONY: test pytest signoff coldstart gmid crossings
 
 # the project's test command: measurement tests, then every sign-off configuration
 test: pytest signoff
@@ -24,3 +24,7 @@ coldstart:
 # gm/ID tables of the kit devices (slow: about three minutes)
 gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+crossings:
+	$(PYTHON) tools/crossings.py --out doc/crossings.md

@@ -48,7 +48,31 @@ first-inverter pull-up, so that the inverter flips earlier on the falling compar
 shoot-through stalled VSTART near 1.21 V and the typical high-range pass-on took 790 us instead
 of 658 us. Open in signoff/pending.
 
+## Switch
+
+**The switch threw its charge onto VOUT at turn-off.** With VSTART falling at 10 V/ms through
+D1 at ff, 70 C, VOUT rose 0.18 V above VSTART as PASS fell. Cause: the 40 um switch's channel
+and overlap charge leave through VOUT, whose own capacitance is about 0.1 pF. Fix: a pMOS of half
+the switch's width with source and drain on VOUT and its gate on PASS, which falls as the
+switch's gate rises, takes the charge back; the same case now gives 0.04 V (schematic, a core
+bench with VSTART on a ramp).
+
+**The switch's well floated above both rails.** At pass-on VOUT jumps from 0 V to VSTART, and
+its junction capacitance lifted the well 0.25 V above both VSTART and VOUT, where the first
+cut's pfet_01v8 selectors (L 0.5, |Vth| near 0.9 V) could not pull it back. A charge-cancelling
+device sharing the well made it worse, lifting the well to 2.19 V with VSTART at 1.8 V. Fix: lvt
+selectors, which conduct with tens of mV across them, with a pfet_01v8 in series on the VOUT side
+gated like the switch, so that no lvt device at VSG = 0 leaks into VOUT before pass-on; the
+cancelling device has its own well on VOUT. The well now follows VSTART within 40 mV on a
+10 V/ms ramp at tt.
+
 ## Simulation set-up
+
+**The load fixture's sink drew 29.6 nA, not 50 nA.** Its four L 16 nMOS were biased at 0.75 V,
+set by hand from a subthreshold estimate. Fix: 0.82 V, which gives 50.6 nA at tt and 1.2 V
+(38 nA at ss, 0 C, 65 nA at ff, 70 C); the pass-on benches print the sink's current at 1.2 V
+from a copy of the fixture as sink_na.
+
 
 **The hand-over bench did not connect the boost rail.** Built from the pass-on bench by a text
 substitution that did not match, it raised DISABLE but left out the rail and its switch, so its
