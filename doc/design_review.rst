@@ -138,3 +138,139 @@ the same way. Rows named here are rows of ``signoff/lizard_start.toml`` and its 
        report whether PASS clears and the ring restarts.
      - own rows d1_hysteresis_low, d1_hysteresis_high (at most 50 mV), restart_low,
        restart_high.
+
+Review of the first cut in transistors
+--------------------------------------
+
+The first landed schematic design was reviewed by reading its netlists and benches and by
+running its startup bench at ss, 0 C, its pass-on bench at ff, 70 C, 0.40 V with every node
+kept, its detector sweeps at each corner at 0 and 70 C, mismatch samples and short device decks.
+The plan changed where the first cut could not hold. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - At ss, 0 C, 0.30 V the ring ran at 2.3 kHz and CK rose in 132 us, so the pump charged at
+       0.058 V/ms against 0.2 and the 8 ms row could not hold.
+     - blocks pump_charges
+     - VBOOST from a doubler of its own for the ring and the clock pre-drivers; the ring's
+       current mirrored from a pfet_01v8 reference with VSG = VIN; the CK pull-up sized for ss.
+     - startup rows at ss (osc_starts, pump_charges, own rows on the clock's edges, VBOOST and the
+       ring on VIN alone).
+   * - R15
+     - D1 high spread 1.55x from tt, 0 C to ff, 70 C against 1.26x from kT/q, because the
+       W 0.55 L 0.18 unit's slope factor moved from 1.45 to 1.69 and its shares reached
+       moderate inversion at ff, 70 C.
+     - blocks d1_low, d1_high, d2_gap_high
+     - A W 2 L 0.18 unit chosen from the extended gm/ID tables (slope factor and gm/ID at tt,
+       ss and ff at 0 and 70 C), with more, smaller shares in the flat part of gm/ID.
+     - d1 and d2_gap rows at 0 and 70 C; ``make gmid``.
+   * - R16
+     - Trip mismatch sigma 46 to 61 mV: small units, the off bank entering the trip several
+       times, and the VX comparator's own threshold.
+     - blocks d1_*_sigma
+     - Larger units in many-unit banks, each unit its own instance; a comparator referenced to
+       leakage of its own kind, so its threshold scales with the stack.
+     - d1_low_sigma, d1_high_sigma (30 samples at each corner).
+   * - R17
+     - The D2 - D1 gap spanned -60 to 250 mV over 30 samples.
+     - blocks d2_gap_mismatch
+     - The same larger units; the pair drawn common-centroid in the core's layout.
+     - d2_gap_mismatch; the extracted core in every bench.
+   * - R18
+     - At ff, 70 C, 0.40 V the switch's gate rose in 0.1 us at PASS's fall and threw 50 to
+       60 fC onto VOUT; the switch's well floated.
+     - risks node_max
+     - A charge-cancelling pMOS of half the switch's width on VOUT, gated by PASS, in a well of
+       its own on VOUT; lvt well selectors with a pfet_01v8 in series on the VOUT side.
+     - own rows kick_low, kick_high (VOUT's rise at PASS's fall); node_max rows.
+   * - R19
+     - The pump bench was clocked by an ideal 36 kHz pulse at every corner, which hid R14.
+     - risks model_agreement
+     - The pump bench runs the real ring and clkgen at each corner.
+     - pump bench figures at each corner.
+   * - R20
+     - No well junctions: the pump's isolated p-wells, its deep n-well and every n-well had no
+       diode to the substrate.
+     - risks the 70 C rows
+     - Kit junction diodes (pw2dn, ps2dn, and the n-well to substrate diode, which the kit's
+       combined models name pd2nw) on the wells of the ring, clkgen, pump and the switch.
+     - d1 rows at 70 C; pump and startup rows at ff.
+   * - R21
+     - ff at 0 C and 0.40 V was never run, where the detectors are slow and the pump fast.
+     - risks node_max
+     - The pass-on benches also run at 0 and 70 C at every corner.
+     - own rows passon_low_temps, passon_high_temps, node_max_low_temps, node_max_high_temps.
+   * - R22
+     - The ring's PASS keeper sank about 55 nA from PASS at ff, 70 C, 0.40 V.
+     - risks hand-over and restart
+     - The keeper lets go once the core drives PASS.
+     - own row leakage_passed (all current from COUT but the core's, PASS high, every corner).
+   * - R23
+     - DISABLE raised before pass-on left CKB near 0 V, so the pump conducted backwards and
+       VSTART fell 44 mV in 0.6 ms.
+     - risks the hand-over
+     - CKB held at VIN by DISABLE as by PASS; the pump's output isolator opens while PASS or
+       DISABLE is high.
+     - own row disabled_droop.
+   * - R24
+     - Under a 200 nA load PASS followed VSTART down instead of clearing at D1.
+     - blocks restart_*
+     - D1's falling decision regenerates like its rising one.
+     - own row release_delay (PASS clears within 20 us of VSTART falling through D1);
+       restart rows.
+   * - R25
+     - The load fixture's "50 nA" sink drew 29.6 nA at tt, 1.2 V.
+     - risks every pass-on row
+     - Bias set for 50.6 nA at tt, 1.2 V.
+     - the pass-on benches print sink_na from a copy of the fixture.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R26
+     - VBOOST from the pump's first tap sits at or below VIN until VSTART nears 0.7 V, and the
+       selector then passes pA; the ring would stall near 0.1 kHz at ss.
+     - blocks osc_starts, pump_charges
+     - A doubler of its own, one cross-coupled stage from VIN clocked by CK and CKB; the
+       selector switches from a sense node, so each switch sees the full level.
+     - startup rows at ss; own row on VBOOST's level.
+   * - R27
+     - A VIN-gated lvt nMOS starver rises 9 to 20x from 0.30 to 0.40 V, so D2 would fire
+       220 to 310 mV late at 0.40 V.
+     - risks node_max
+     - Starving current from a pfet_01v8 with VSG = VIN, which rises 4 to 6x.
+     - node_max rows at 0 and 70 C, every corner.
+   * - R28
+     - Stopped, the pump's last lvt output pMOS passes about 0.3 uA from VSTART back towards
+       VIN at ff, 70 C.
+     - blocks the leakage budget
+     - A pfet_01v8 isolator between the pump and VSTART, off while PASS or DISABLE is high.
+     - own row leakage_passed.
+   * - R29
+     - Final clock pull-ups cut off by gates at VBOOST leak 55 to 220 nA once the doubler
+       decays after DISABLE.
+     - blocks iin_disabled
+     - The STOP header stays in series with the final pull-ups, gated by PASS and DISABLE.
+     - iin_disabled.
+   * - R30
+     - The 20 mV-per-edge pump budget holds only above about 210 kHz at tt.
+     - minor
+     - f(tt) window 150 to 400 kHz; 40 mV per edge, with the node row as the gate.
+     - node_max rows.
