@@ -21,7 +21,7 @@ signoff:
 coldstart:
 	signoff sim signoff/lizard_start.toml coldstart --corner tt
 
-# gm/ID tables of the kit devices (slow: about three minutes)
+# gm/ID tables of the kit devices (about 20 s)
 gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
 

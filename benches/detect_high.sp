@@ -19,12 +19,12 @@ set wr_singlescale
 save v(xcore.d1) v(xcore.d2) i(vsense)
 
 * sweep up, then down
-dc vsense 0.2 1.8 0.01
+dc vsense 0.2 1.8 0.005
 let d1 = v(xcore.d1)
 let d2 = v(xcore.d2)
 let isense = -i(vsense)
 wrdata detect_rise.txt d1 d2 isense
-dc vsense 1.8 0.2 -0.01
+dc vsense 1.8 0.2 -0.005
 let d1 = v(xcore.d1)
 let d2 = v(xcore.d2)
 let isense = -i(vsense)

@@ -70,6 +70,13 @@ def test_detect(capsys):
     }, rel=1e-6)
 
 
+def test_detect_release_above_the_trip(capsys):
+    # the falling trip 37.7 mV above the rising one counts as far off as one below it
+    values = figures(capsys, "detect", "detect/early_release")
+    assert values["d1_fall_v"] == approx(0.65, rel=1e-6)
+    assert values["d1_hyst_v"] == approx(0.0377, rel=1e-6)
+
+
 def test_detect_with_swapped_bumps_and_negative_gap(capsys):
     assert figures(capsys, "detect", "detect/swapped") == approx({
         "d1_trip_v": 0.6123,

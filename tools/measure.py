@@ -224,7 +224,8 @@ def detect(directory):
     if not len(found):
         raise MeasureError("d1 never crosses VSENSE/2 downward on the falling sweep")
     figures.append(("d1_fall_v", found[0]))
-    figures.append(("d1_hyst_v", trips["d1"] - found[0]))
+    # a falling trip above the rising one is as far off as one below it
+    figures.append(("d1_hyst_v", abs(trips["d1"] - found[0])))
     return figures
 
 

@@ -98,6 +98,8 @@ def make_detect(folder):
         "isense": sense_current(falling, {}),
     }
     save(folder, "normal", {"detect_rise.txt": sweep(), "detect_fall.txt": release})
+    early = dict(release, d1=detector(falling, 0.6500))
+    save(folder, "early_release", {"detect_rise.txt": sweep(), "detect_fall.txt": early})
     save(folder, "swapped", {"detect_rise.txt": sweep(d2=0.5901, bumps={0.2: 2.2, 0.5: 3.1})})
 
     # outputs and currents of the wrong kind
