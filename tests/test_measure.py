@@ -113,9 +113,9 @@ PASSON_BASE = {"t_pass_us": 11.37, "d2_dynamic_v": 0.6637}
 
 
 @pytest.mark.parametrize("case, expected", [
-    ("passon/normal", {"early_pass": 0, "restarted": 1, "d1_release_v": 0.6013, "vout_kick_v": 0.0382}),
+    ("passon/normal", {"early_pass": 0, "restarted": 1, "d1_release_v": 0.6013, "vout_kick_v": 0.0382, "d2_lag_v": 0.0137}),
     ("passon/stuck", {"early_pass": 1, "restarted": 0, "d1_release_v": 0.6013, "vout_kick_v": 0.008}),
-    ("passon/stays_high", {"early_pass": 0, "restarted": 0}),
+    ("passon/stays_high", {"early_pass": 0, "restarted": 0, "d2_lag_v": 0.0137}),
 ])
 def test_passon(capsys, case, expected):
     # a restart, an early PASS with no ring after the fall, and a PASS that never falls

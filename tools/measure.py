@@ -275,13 +275,13 @@ def passon(directory):
         raise MeasureError("PASS never rises")
     check_load(table, rise)
     d2_dynamic = np.interp(rise, time, vstart)
-    if "d2_static_v" in levels:
-        note(f"D2 dynamic less static: {d2_dynamic - levels['d2_static_v']:g} V")
     figures = [
         ("t_pass_us", (rise - start) * 1e6),
         ("d2_dynamic_v", d2_dynamic),
         ("early_pass", int(d2_dynamic < levels["d1_static_v"])),
     ]
+    if "d2_static_v" in levels:
+        figures.append(("d2_lag_v", d2_dynamic - levels["d2_static_v"]))
 
     # release and restart
     fall = pass_fall(table, rise)

@@ -66,6 +66,33 @@ gated like the switch, so that no lvt device at VSG = 0 leaks into VOUT before p
 cancelling device has its own well on VOUT. The well now follows VSTART within 40 mV on a
 10 V/ms ramp at tt.
 
+**A reworked detector met the static windows where it converged, but was not kept.** Built
+from the extended tables: a pfet_01v8 W 2 L 0.18 unit (slope factor 1.32 at ss, 0 C to 1.46 at
+ff, 70 C, against 1.45 to 1.69 for the W 0.55 unit; sigma(Vth) 9.8 mV), nine diode shares of
+eight parallel units, off banks of 112 (D1) and 144 (D2) units each drawn separately, a VX
+comparator weighed against sixteen nMOS of its own kind at VGS = 0, and regeneration that
+releases one bank once OUTB falls. Schematic figures, high range: D1 1.024 V (tt), 0.984 V
+(ff, 0 C), 1.330 V (ff, 70 C); gap 73 to 116 mV; 13.3 nA at ff, 70 C; D1 sigma 17.1 mV at ff
+over 30 samples, but the gap left 30 to 150 mV in 5 of 30 samples (66 to 164 mV). Three
+faults kept it out: (1) at ss, 0 C its .dc sweep landed on the regenerative loop's middle
+solution (outputs toggling from point to point, microamps of crowbar current), so no trip was
+found in either range; (2) a detect run took 4 to 8 minutes at the cold corners, where 60 to
+200 points fell back to gmin stepping, so the 30-sample rows at three corners would not fit in
+CI; (3) its ramp bench, which would show D2's lag and D1's falling decision, never ran. Units
+longer than 0.18 um, whose slope factor was flatter still, did not converge at all with gmin
+1e-15 S once VX rose. An estimate from the unit's current per unit of capacitance (about 80 V/s
+at tt, 100 times less at ss, 0 C, with the bank current fixed by the 20 nA row at ff, 70 C) says
+that no unit with a flat slope factor reaches 30 mV of lag at 5 V/ms or a 20 us falling decision.
+Open: the first cut's detector stays; d1_*, d2_gap_*, the sigma rows and the lag and release rows
+stay pending.
+
+**Fine sweeps from a fresh operating point disagreed with the continuous sweep at ss, 0 C.**
+Sweeps of 1 mV started just below each coarse trip found no D1 trip at all at ss, 0 C, with the
+first cut's detector as well as with the reworked one, while one continuous sweep from 0.2 V
+found it. Cause: at ss, 0 C the detector's nodes carry femtoamps, and the solution reached at a
+point depends on where the solver starts. Fix: the detect benches sweep up and down once each,
+continuously, at 5 mV.
+
 ## Simulation set-up
 
 **The load fixture's sink drew 29.6 nA, not 50 nA.** Its four L 16 nMOS were biased at 0.75 V,
