@@ -86,9 +86,6 @@ XMwell1 well VOUT VSTART well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 
 XMwell2 well VSTART wellcut well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMwellcut wellcut gate VOUT well sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* n-well junctions to the substrate
-Xwelldiode VSS well sky130_fd_pr__model__parasitic__diode_pd2nw area=150 perim=60
-Xcanceldiode VSS VOUT sky130_fd_pr__model__parasitic__diode_pd2nw area=80 perim=50
 
 * wire estimate
 Crb rb VSS 0.5f

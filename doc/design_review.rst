@@ -201,7 +201,11 @@ The plan changed where the first cut could not hold. No limit was eased.
        diode to the substrate.
      - risks the 70 C rows
      - Kit junction diodes (pw2dn, ps2dn, and the n-well to substrate diode, which the kit's
-       combined models name pd2nw) on the wells of the ring, clkgen, pump and the switch.
+       combined models name pd2nw) on the VIN-tied wells of the ring and clkgen. Not yet on the
+       pump and on wells that float while VIN is 0 V in the benches' reference sweep: the kit
+       diode's series resistance stopped that sweep (see the failure notes). The drawn core
+       carries no diode instance: its wells are in its layout, and the capacitance-only
+       extraction gives their capacitance, not their leakage.
      - d1 rows at 70 C; pump and startup rows at ff.
    * - R21
      - ff at 0 C and 0.40 V was never run, where the detectors are slow and the pump fast.
