@@ -1,17 +1,18 @@
 # lizard-start
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff coldstart gmid
+.PHONY: test pytest signoff coldstart gmid layout layout-png
 
-# the project's test command: measurement tests, then every sign-off configuration
+# the project's test command: measurement tests, the core's layout, then every sign-off configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -24,3 +25,18 @@ coldstart:
 # gm/ID tables of the kit devices (slow: about three minutes)
 gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
+
+# the core's layout, drawn by Magic from the kit's device generator
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >build/layout.log 2>&1 \
+	    || { cat build/layout.log; exit 1; }
+	@grep -h "^core:" build/layout.log
+	@test -s build/layout/core.gds || { cat build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+
+# picture of the core's layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
