@@ -34,7 +34,7 @@ layout:
 	@rm -f build/layout/core.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >build/layout.log 2>&1 \
 	    || { cat build/layout.log; exit 1; }
-	@grep -h "^core:" build/layout.log
+	@grep -h "^row\|^core:" build/layout.log
 	@test -s build/layout/core.gds || { cat build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
 
 # picture of the core's layout for the documents

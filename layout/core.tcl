@@ -181,42 +181,46 @@ proc row_nets {chains} {
 }
 
 # detector array
-# A slot is one n-well: a dummy unit, four units and a dummy, wired through its nodes left to
-# right. Composite K of detector D is split into halves a and b; a bank slot holds four off
-# units. The stack halves lie in two mirrored rows and the banks in one symmetric row, so D1's
-# and D2's centroids both fall on the array's centre. Each dummy's gate is tied to its own
-# node, so LVS drops it as shorted.
+# A slot is one n-well holding a row of units with a dummy at each end, wired through its nodes
+# left to right. Composite K of detector D is split into halves a and b; a bank slot holds four
+# off units. The stack halves lie in two mirrored rows and the banks in one symmetric row, so
+# D1's and D2's centroids both fall on the array's centre.
+set unit {pfet_01v8 0.55 0.18}
 set stack_upper {d1.1a d2.1a d2.1b d1.1b d1.2a d2.2a d2.2b d1.2b d1.3a d2.3a}
 set stack_lower {d2.3b d1.3b d1.4a d2.4a d2.4b d1.4b d1.5a d2.5a d2.5b d1.5b}
 set banks {d2.bank d1.bank d2.bank d2.bank d1.bank d2.bank d1.bank d2.bank d1.bank d2.bank d2.bank d1.bank d2.bank}
 
-# slot name to chain of unit pfet_01v8 W 0.55 L 0.18
+# slot name to its well, gate and nodes ("-" for a node with no wire)
 proc slot {name} {
     lassign [split $name .] d part
     if {$part eq "bank"} {
-        set vx $d.vx
-        set nodes [list $vx $vx VSS $vx VSS $vx $vx]
-        return [list pfet_01v8 0.55 0.18 $nodes $vx $vx]
+        return [list $d.vx $d.vx [list $d.vx VSS $d.vx VSS $d.vx]]
     }
     set k [string index $part 0]
     set top [expr {$k == 1 ? "VSTART" : "$d.c[expr {$k - 1}]"}]
     set bottom [expr {$k < 5 ? "$d.c$k" : "$d.vx"}]
     set gate [expr {$k < 5 ? $bottom : "VSS"}]
-    set mid $d.m$k
     if {[string index $part 1] eq "a"} {
-        set nodes [list $top $top - - - $mid $mid]
-    } else {
-        set nodes [list $mid $mid - - - $bottom $bottom]
+        return [list $top $gate [list $top - - - $d.m$k]]
     }
-    set gates [list [lindex $nodes 0] $gate $gate $gate $gate [lindex $nodes end]]
-    return [list pfet_01v8 0.55 0.18 $nodes $gates $top]
+    return [list $top $gate [list $d.m$k - - - $bottom]]
+}
+
+# Add a dummy unit at each end of a slot, its gate on its own node, so that LVS drops it as
+# shorted.
+proc slot_chain {name} {
+    lassign [slot $name] well gate nodes
+    set first [lindex $nodes 0]
+    set last [lindex $nodes end]
+    set gates [concat [list $first] [lrepeat [expr {[llength $nodes] - 1}] $gate] [list $last]]
+    return [concat $::unit [list [concat [list $first] $nodes [list $last]] $gates $well]]
 }
 
 # rows, top to bottom: {gap chains}; a chain is {type w l nodes gate well}
 set rows {}
 foreach names [list $stack_upper $stack_lower $banks] {
     set chains {}
-    foreach name $names { lappend chains [slot $name] }
+    foreach name $names { lappend chains [slot_chain $name] }
     lappend rows [list 1.4 $chains]
 }
 
@@ -294,6 +298,7 @@ foreach row $rows {
     set row_up($index) $up
     set row_down($index) $down
     set previous $down
+    puts "row $index: [llength $chains] chains, [llength $up] gate tracks, [llength $down] pad tracks"
     incr index
 }
 
