@@ -84,7 +84,6 @@ proc chain {x ytop spec} {
     lassign $spec type w l nodes gate well
     set pitch [expr {$l + 0.29}]
     set count [expr {[llength $nodes] - 1}]
-    if {[llength $gate] == 1} { set gate [lrepeat $count $gate] }
 
     # devices
     for {set i 0} {$i < $count} {incr i} {
@@ -93,15 +92,14 @@ proc chain {x ytop spec} {
 
     # gate groups: equal neighbours share a poly bar and one contact
     set yc [expr {$ytop + 0.415}]
-    set first 0
     for {set i 0} {$i < $count} {incr i} {
         set xg [expr {$x + $i * $pitch}]
         rect poly [expr {$xg - $l / 2.0}] $ytop [expr {$xg + $l / 2.0}] [expr {$ytop + 0.3}]
-        set net [lindex $gate $i]
-        if {$i < $count - 1 && [lindex $gate [expr {$i + 1}]] eq $net} { continue }
+    }
+    foreach group [gate_groups $nodes $gate] {
+        lassign $group first last net k j
         rect poly [expr {$x + $first * $pitch - $l / 2.0}] [expr {$ytop + 0.1}] \
-            [expr {$xg + $l / 2.0}] [expr {$ytop + 0.3}]
-        lassign [gate_contact $nodes $net $first $i] k j
+            [expr {$x + $last * $pitch + $l / 2.0}] [expr {$ytop + 0.3}]
         set xc [expr {$x + $k * $pitch}]
         square poly $xc $yc 0.33
         square pc $xc $yc 0.17
@@ -115,7 +113,6 @@ proc chain {x ytop spec} {
                 [expr {max($xc + 0.145, $xn + 0.115)}] [expr {$yc + 0.145}]
             rect m1 [expr {$xn - 0.115}] [expr {$ytop - 0.05}] [expr {$xn + 0.115}] $yc
         }
-        set first [expr {$i + 1}]
     }
 
     # source and drain pads, drawn by the generator
@@ -142,19 +139,30 @@ proc chain {x ytop spec} {
     return [expr {$xt + 0.205}]
 }
 
-# Pick the contact of gates first..last: the one nearest the middle with a pad of its own net
-# beside it, which then needs no track. Returns the gate and that pad (-1 if none).
-proc gate_contact {nodes net first last} {
-    set middle [expr {($first + $last) / 2}]
-    for {set d 0} {$d <= $last - $first} {incr d} {
-        foreach k [list [expr {$middle + $d}] [expr {$middle - $d}]] {
-            if {$k < $first || $k > $last} { continue }
-            foreach j [list $k [expr {$k + 1}]] {
-                if {[lindex $nodes $j] eq $net} { return [list $k $j] }
+# Split a chain's gates into runs of one net. Each run's contact goes on the gate nearest its
+# middle that has a pad of the same net beside it, which then needs no track. Returns
+# {first last net contact pad} for each run, the pad -1 where there is none.
+proc gate_groups {nodes gate} {
+    set count [expr {[llength $nodes] - 1}]
+    if {[llength $gate] == 1} { set gate [lrepeat $count $gate] }
+    set groups {}
+    set first 0
+    for {set last 0} {$last < $count} {incr last} {
+        set net [lindex $gate $last]
+        if {$last < $count - 1 && [lindex $gate [expr {$last + 1}]] eq $net} { continue }
+        set middle [expr {($first + $last) / 2}]
+        set found [list $middle -1]
+        for {set d 0} {$d <= $last - $first && [lindex $found 1] < 0} {incr d} {
+            foreach k [list [expr {$middle + $d}] [expr {$middle - $d}]] {
+                if {$k < $first || $k > $last} { continue }
+                if {[lindex $nodes $k] eq $net} { set found [list $k $k]; break }
+                if {[lindex $nodes [expr {$k + 1}]] eq $net} { set found [list $k [expr {$k + 1}]]; break }
             }
         }
+        lappend groups [concat [list $first $last $net] $found]
+        set first [expr {$last + 1}]
     }
-    return [list $middle -1]
+    return $groups
 }
 
 # nets of a row in track order: gates above, pads and taps below
@@ -163,14 +171,9 @@ proc row_nets {chains} {
     set down {}
     foreach spec $chains {
         lassign $spec type w l nodes gate well
-        set count [expr {[llength $nodes] - 1}]
-        if {[llength $gate] == 1} { set gate [lrepeat $count $gate] }
-        set first 0
-        for {set i 0} {$i < $count} {incr i} {
-            set net [lindex $gate $i]
-            if {$i < $count - 1 && [lindex $gate [expr {$i + 1}]] eq $net} { continue }
-            if {[lindex [gate_contact $nodes $net $first $i] 1] < 0 && $net ni $up} { lappend up $net }
-            set first [expr {$i + 1}]
+        foreach group [gate_groups $nodes $gate] {
+            lassign $group first last net k j
+            if {$j < 0 && $net ni $up} { lappend up $net }
         }
         if {[string match pfet* $type]} { set tapnet $well } else { set tapnet VSS }
         foreach net [concat $nodes [list $tapnet]] {
