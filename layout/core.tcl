@@ -186,11 +186,12 @@ proc row_nets {chains} {
 # detector array
 # A slot is one n-well holding a row of units with a dummy at each end, wired through its nodes
 # left to right. Composite K of detector D is split into halves a and b; a bank slot holds four
-# off units. The stack halves lie in two mirrored rows and the banks in one symmetric row, so
-# D1's and D2's centroids both fall on the array's centre.
+# off units; the bypass unit shorts the top two composites in the low range. The stack halves
+# lie in two mirrored rows and the banks in one symmetric row, so D1's and D2's centroids both
+# fall on the array's centre.
 set unit {pfet_01v8 0.55 0.18}
-set stack_upper {d1.1a d2.1a d2.1b d1.1b d1.2a d2.2a d2.2b d1.2b d1.3a d2.3a}
-set stack_lower {d2.3b d1.3b d1.4a d2.4a d2.4b d1.4b d1.5a d2.5a d2.5b d1.5b}
+set stack_upper {d1.1a d2.1a d2.1b d1.1b d1.2a d2.2a d2.2b d1.2b d1.3a d2.3a d1.bypass}
+set stack_lower {d2.bypass d2.3b d1.3b d1.4a d2.4a d2.4b d1.4b d1.5a d2.5a d2.5b d1.5b}
 set banks {d2.bank d1.bank d2.bank d2.bank d1.bank d2.bank d1.bank d2.bank d1.bank d2.bank d2.bank d1.bank d2.bank}
 
 # slot name to its well, gate and nodes ("-" for a node with no wire)
@@ -198,6 +199,9 @@ proc slot {name} {
     lassign [split $name .] d part
     if {$part eq "bank"} {
         return [list $d.vx $d.vx [list $d.vx VSS $d.vx VSS $d.vx]]
+    }
+    if {$part eq "bypass"} {
+        return [list VSTART rh [list $d.c2 VSTART]]
     }
     set k [string index $part 0]
     set top [expr {$k == 1 ? "VSTART" : "$d.c[expr {$k - 1}]"}]
@@ -210,9 +214,10 @@ proc slot {name} {
 }
 
 # Add a dummy unit at each end of a slot, its gate on its own node, so that LVS drops it as
-# shorted.
+# shorted. A lone unit gets none, because the dummies' gate contacts would crowd its own.
 proc slot_chain {name} {
     lassign [slot $name] well gate nodes
+    if {[llength $nodes] == 2} { return [concat $::unit [list $nodes $gate $well]] }
     set first [lindex $nodes 0]
     set last [lindex $nodes end]
     set gates [concat [list $first] [lrepeat [expr {[llength $nodes] - 1}] $gate] [list $last]]
@@ -230,7 +235,6 @@ foreach names [list $stack_upper $stack_lower $banks] {
 # VSTART row: loose units, detector outputs, range and DISABLE readers, latch, drivers, hold
 set chains {
     {pfet_01v8 0.55 0.18 {d1.y VSTART rb VSTART disb VSTART d2.y} VSTART VSTART}
-    {pfet_01v8 0.55 0.18 {d1.c2 VSTART d2.c2} rh VSTART}
 }
 foreach d {d1 d2} {
     lappend chains \
