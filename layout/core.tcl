@@ -233,10 +233,9 @@ foreach names [list $stack_upper $stack_lower $banks] {
 }
 
 # VSTART row: loose units, detector outputs, range and DISABLE readers, latch, drivers, hold
-set chains {
-    {pfet_01v8 0.55 0.18 {d1.y VSTART rb VSTART disb VSTART d2.y} VSTART VSTART}
-}
+set chains [list [concat $unit {{d1.y VSTART rb VSTART disb VSTART d2.y} VSTART VSTART}]]
 foreach d {d1 d2} {
+    # comparator pull-up and buffers
     lappend chains \
         [list pfet_01v8 0.42 1 [list $d.a $d.p1] $d.y VSTART] \
         [list pfet_01v8 0.42 2 [list $d.p1 VSTART] VSS VSTART] \
@@ -256,6 +255,7 @@ lappend rows [list 1.4 $chains]
 # nMOS row
 set chains {}
 foreach d {d1 d2} {
+    # comparator and buffers
     lappend chains \
         [list nfet_01v8 0.42 0.15 [list $d.y VSS] $d.vx] \
         [list nfet_01v8 0.42 1 [list $d.a $d.n1] $d.y] \
