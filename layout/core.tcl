@@ -233,16 +233,19 @@ foreach names [list $stack_upper $stack_lower $banks] {
 }
 
 # VSTART row: loose units, detector outputs, range and DISABLE readers, latch, drivers, hold
-set chains [list [concat $unit {{d1.y VSTART rb VSTART disb VSTART d2.y} VSTART VSTART}]]
+set chains {}
 foreach d {d1 d2} {
-    # comparator pull-up and buffers
+    # comparator reference beside its buffers, which keeps the slow node y short
     lappend chains \
+        [concat $unit [list [list $d.y VSTART] VSTART VSTART]] \
         [list pfet_01v8 0.42 1 [list $d.a $d.p1] $d.y VSTART] \
         [list pfet_01v8 0.42 2 [list $d.p1 VSTART] VSS VSTART] \
         [list pfet_01v8 0.42 0.18 [list ${d}b VSTART] $d.a VSTART] \
         [list pfet_01v8 0.42 0.18 [list $d VSTART] ${d}b VSTART]
 }
 lappend chains \
+    [concat $unit {{rb VSTART rb} VSTART VSTART}] \
+    [concat $unit {{disb VSTART disb} VSTART VSTART}] \
     {pfet_01v8 0.42 0.18 {rh VSTART} rb VSTART} \
     {pfet_01v8 0.42 0.18 {HOLD VSTART dish} disb VSTART} \
     {pfet_01v8 0.42 0.18 {disl VSTART} dish VSTART} \
