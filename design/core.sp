@@ -25,6 +25,11 @@ XD2 VSTART rh d2 d2b VSS detector_d2
 XMdis disb DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdisup1 disb VSTART VSTART VSTART detector_unit
 Xdisup2 disb VSTART VSTART VSTART detector_unit
+* disb follows VSTART up
+* Two units pass pA, while the drawn disb carries about 11 fF to VSS, so on the start-up ramp
+* disb lagged, the reset mask opened near 0.27 V and the latch powered up set. The gate of this
+* pMOS couples about 17 fF of disb to VSTART.
+XMdisfollow VSTART disb VSTART VSTART sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdhp dish disb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdhn dish disb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdlp disl dish VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -87,13 +92,4 @@ XMwell2 well VSTART wellcut well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.
 XMwellcut wellcut gate VOUT well sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 
-* wire estimate
-Crb rb VSS 0.5f
-Crh rh VSS 2f
-Cdisb disb VSS 0.5f
-Cq q VSS 1f
-Cqb qb VSS 1f
-Cgate gate VSS 5f
-Cwell well VSS 2f
-Chold HOLD VSS 2f
 .ends

@@ -43,11 +43,6 @@ X3 c2 c3 c3 detector_composite
 X4 c3 c4 c4 detector_composite
 X5 c4 VX VSS detector_composite
 Xbypass c2 RH VSENSE VSENSE detector_unit
-* wire estimate
-Cc1 c1 VSS 0.5f
-Cc2 c2 VSS 0.5f
-Cc3 c3 VSS 0.5f
-Cc4 c4 VSS 0.5f
 .ends
 
 * comparator and output buffer
@@ -71,11 +66,6 @@ XMn2 OUTB a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMp3 OUT OUTB VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn3 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimate
-Cy y VSS 0.5f
-Ca a VSS 0.5f
-Coutb OUTB VSS 1f
-Cout OUT VSS 1f
 .ends
 
 * D1: 20 off fingers
@@ -87,8 +77,6 @@ Xbank3 vx VSS detector_bank
 Xbank4 vx VSS detector_bank
 Xbank5 vx VSS detector_bank
 Xout VSENSE vx OUT OUTB VSS detector_output
-* wire estimate
-Cvx vx VSS 1f
 .ends
 
 * D2: 32 off fingers
@@ -104,6 +92,4 @@ Xbank6 vx VSS detector_bank
 Xbank7 vx VSS detector_bank
 Xbank8 vx VSS detector_bank
 Xout VSENSE vx OUT OUTB VSS detector_output
-* wire estimate
-Cvx vx VSS 1f
 .ends
