@@ -246,6 +246,7 @@ foreach d {d1 d2} {
 lappend chains \
     [concat $unit {{rb VSTART rb} VSTART VSTART}] \
     [concat $unit {{disb VSTART disb} VSTART VSTART}] \
+    {pfet_01v8 1 2 {VSTART VSTART} disb VSTART} \
     {pfet_01v8 0.42 0.18 {rh VSTART} rb VSTART} \
     {pfet_01v8 0.42 0.18 {HOLD VSTART dish} disb VSTART} \
     {pfet_01v8 0.42 0.18 {disl VSTART} dish VSTART} \
@@ -283,11 +284,14 @@ lappend chains \
     {nfet_01v8 0.42 0.5 {HOLD h1} qb}
 lappend rows [list 0.5 $chains]
 
-# pass-on switch and its well selector
+# pass-on switch, its charge cancel and its well selector
+# The cancel device's well is its own, tied to VOUT; the gap between chains keeps the wells apart.
 lappend rows {1.4 {
     {pfet_01v8 10 0.2 {VOUT VSTART VOUT VSTART VOUT} gate well}
-    {pfet_01v8 0.42 0.5 {well VSTART} VOUT well}
-    {pfet_01v8 0.42 0.5 {well VOUT} VSTART well}
+    {pfet_01v8 10 0.2 {VOUT VOUT VOUT} PASS VOUT}
+    {pfet_01v8_lvt 0.42 0.35 {well VSTART} VOUT well}
+    {pfet_01v8_lvt 0.42 0.35 {well wellcut} VSTART well}
+    {pfet_01v8 1 0.2 {wellcut VOUT} gate well}
 }}
 
 # row heights from the track counts
