@@ -17,9 +17,11 @@ that an off pMOS pulls down, and the trip is set by the ratio of the off current
 current. Here every stacked and off device is one unit device (pfet_01v8, W 0.55, L 0.18), so the
 kit's threshold cancels and the trip rests on counts of units.
 
-This release is a first cut in transistors, simulated as schematics. The core is not drawn yet,
-the real-number model is not built, and several of the specification's limits are still missed.
-The results table below gives every row and `signoff/pending` lists what is open.
+This release is simulated in transistors: the core (detectors, readers, latch and switch) is
+drawn and every bench simulates its extracted netlist, while the ring, clkgen and pump are still
+schematics with estimated wire loads. The real-number model is not built yet, and several of the
+specification's limits are still missed. The results table below gives every row, and
+`signoff/pending` lists what is open with its best figure.
 
 ## Block diagram
 
@@ -36,11 +38,19 @@ VIN ─┬──────────────┬────────�
 
 | cell | file | what |
 |---|---|---|
-| ring | design/ring.sp | 15-stage current-starved ring, nfet_01v8_lvt and pfet_01v8_lvt at L 0.35 um, supplied from VIN; stage 1 is a NOR with PASS and DISABLE |
-| clkgen | design/clkgen.sp | complementary CK and CKB from OSC through matched chains; stopped, CK is held low and CKB high |
-| pump | design/pump.sp | six cross-coupled (Pelliconi) stages in Dickson series, 3.1 pF of cap_mim_m3_1 per side of each stage |
-| core | design/core.sp, design/detector.sp | D1, D2, RANGE and DISABLE readers, PASS latch, pMOS pass-on switch with its well on the higher of VSTART and VOUT |
+| ring | design/ring.sp | 15-stage current-starved ring on VBOOST, with the doubler that makes VBOOST from VIN and the selector that picks the higher of the two; stage 1 is a NOR with PASS and DISABLE |
+| clkgen | design/clkgen.sp | complementary CK and CKB from OSC through matched chains, pre-drivers on VBOOST, final drivers on VIN; stopped, CK is held low and CKB at VIN |
+| pump | design/pump.sp | six cross-coupled (Pelliconi) stages in Dickson series, 3.1 pF of cap_mim_m3_1 per side of each stage, and an isolator that cuts the stopped pump off VSTART |
+| core (drawn) | design/core.sp, design/detector.sp, layout/core.tcl | D1, D2, RANGE and DISABLE readers, PASS latch, pump hold, pMOS pass-on switch with a charge-cancelling device and its well on the higher of VSTART and VOUT |
 | top | design/lizard_start.sp | wires the cells and COUT (20 pF of cap_mim_m3_1 units) |
+
+The core is drawn by `layout/core.tcl`, which places the kit's devices through Magic's device
+generator and wires them by explicit coordinates. D1 and D2 are interleaved common-centroid, with
+dummy units at the ends of every row. `make layout` writes `build/layout/core.gds`, and
+`signoff/lizard_core.toml` holds the drawn core to zero DRC errors in Magic and in the kit's
+KLayout deck, to an LVS match, and to the high-range D1 window on its extracted netlist.
+
+![core layout](doc/core_layout.png)
 
 ## Ports of `lizard_start`
 
@@ -120,7 +130,8 @@ The project needs these tools on the machine:
   against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
   signed off; `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
 - ngspice with the SKY130 kit under `$PDK_ROOT` (sky130A).
-- Python 3 with numpy and pytest.
+- Magic, for the core's layout and its extraction.
+- Python 3 with numpy and pytest; KLayout's Python module (`$PYTHON_EXE`) for the layout picture.
 
 The test command, which CI runs through `.ci/run`:
 
@@ -128,7 +139,9 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It runs the measurement code's tests, then `signoff run` on each configuration in `signoff/`.
+It runs the measurement code's tests, draws the core, then runs `signoff run` on each
+configuration in `signoff/`: `lizard_start.toml` for the whole IP and `lizard_core.toml` for the
+drawn core.
 
 The main job, the whole cold start at typical with its figures:
 
@@ -136,7 +149,9 @@ The main job, the whole cold start at typical with its figures:
 make coldstart
 ```
 
-`make gmid` rebuilds the gm/ID tables in `tables/gmid/` from the kit (about three minutes).
+`make gmid` rebuilds the gm/ID tables in `tables/gmid/` from the kit (about 20 s). `make
+crossings` runs each block's shortest bench at the crossings of the specification's ranges and
+writes `doc/crossings.md`. `make layout-png` redraws `doc/core_layout.png`.
 
 ## Files
 
@@ -144,8 +159,11 @@ make coldstart
 |---|---|
 | design/ | one SPICE subcircuit file per block, and the top level |
 | benches/ | ngspice decks, one per bench of the configuration, the load fixture and the pre-charge shared by the pass-on and hand-over decks |
-| tools/ | measure.py (figures from the decks' tables), gmid.py (device tables) |
+| layout/ | core.tcl (the core's drawing), plot.py (its picture) |
+| tools/ | measure.py (figures from the decks' tables), gmid.py (device tables), crossings.py (the crossing runs) |
+| crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds their inputs, made by tests/cases/make_cases.py |
 | tables/gmid/ | gm/ID, current per um and threshold of the kit devices in use, generated by tools/gmid.py |
-| signoff/ | the configuration, the locked copy of the specification's limits, the pending list |
-| doc/ | the design review table and the design failures met |
+| signoff/ | the configurations of the whole IP and of the drawn core, the locked copies of the specification's limits, the pending list |
+| tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
+| doc/ | the design review table, the design failures met, the crossing runs and the layout picture |

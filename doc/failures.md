@@ -93,6 +93,43 @@ found it. Cause: at ss, 0 C the detector's nodes carry femtoamps, and the soluti
 point depends on where the solver starts. Fix: the detect benches sweep up and down once each,
 continuously, at 5 mV.
 
+## Layout
+
+**Generated devices came out empty.** The first LVS saw no devices in the layout. Cause: the
+script defined a Tcl procedure named `snap`, which replaced Magic's own `snap` command that the
+kit's device generator calls, so every generated cell was empty in the GDS. Fix: the grid
+procedure is named `ongrid`.
+
+**Dummies on a shared gate bar were not dropped by LVS.** The layout held 130 pfet_01v8 against
+108 in the schematic. Cause: a dummy whose source and drain are one net but whose gate is on
+another is not a shorted device. Fix: each dummy has its own gate contact strapped to its own
+node.
+
+**Metal2 notches between close pads.** KLayout found 16 m2.2 errors and Magic 160 once the
+trunks sat near their nets. Cause: a via2 pad and a via1 pad of one net 0.035 um apart on a
+0.2 um track left a notch. Fix: metal2 fills the gap between pads closer than 0.8 um on a track.
+
+**A lone unit with dummies shorted rh to VSTART.** Three gate contacts on adjacent gates gave
+poly.2 errors and a metal1 strap that joined rh to VSTART. Fix: a lone unit gets no dummies.
+
+**The schematic's wire estimates failed LVS.** A drawn cell's schematic may hold no ideal
+capacitor. Fix: the core and detector netlists lost their wire estimates; the extracted netlist
+carries the real loads.
+
+**The latch powered up set on the extracted core.** At typical start-up PASS rose to half of
+VSTART at 0.33 V and the start stalled at 0.36 V. Cause: disb is pulled up by two units' pA
+and carries 11 fF of drawn wiring (about 3 fF estimated), so it lagged the VSTART ramp, disl
+fell near 0.27 V and the reset mask opened. Fix: a pfet_01v8 gate (W 1, L 2) couples disb to
+VSTART; the typical start-up no longer passes on early (extracted).
+
+**The drawn VX nodes slowed the detectors.** Each detector's VX carries 35 to 40 fF in the
+drawing, mostly to VSS through the bank wells that sit on VX and about 95 um of metal2 and
+32 um of metal3 to the comparator, against the 1 fF estimate. The typical high-range pass-on at
+0.30 V went from 640 us (schematic) to no pass-on within 1.1 ms. With VX's extracted capacitors
+removed the same deck passes on at 740 us; spacing the tracks further apart left VX unchanged.
+Open: a compact array with the comparators beside the bank row, or a detector that tolerates
+the load.
+
 ## Simulation set-up
 
 **The load fixture's sink drew 29.6 nA, not 50 nA.** Its four L 16 nMOS were biased at 0.75 V,
