@@ -30,15 +30,17 @@ echo "d1_static_v $&d1_static" > levels.txt
 echo "t_step 10e-6" >> levels.txt
 
 * start-up window, 2 ms from the step or until PASS rises
-* The ring runs near 2.3 kHz at ss, 0 C, so a 0.5 ms window would hold a single period.
-save v(vin) v(xip.osc) v(xip.ck) v(xip.ckb) v(xip.vstart) v(pass) i(vin)
+* At ss, 0 C the ring runs a few kHz on VIN alone and VBOOST takes a few hundred us to rise, so
+* a 0.5 ms window would hold only the start on VIN.
+save v(vin) v(xip.osc) v(xip.ck) v(xip.ckb) v(xip.vstart) v(xip.vboost) v(pass) i(vin)
 stop when v(pass) > 0.3
 tran 0.1u 2.01m
 let osc = v(xip.osc)
 let ck = v(xip.ck)
 let ckb = v(xip.ckb)
 let vstart = v(xip.vstart)
+let vboost = v(xip.vboost)
 let iin = -i(vin)
-wrdata startup.txt vin osc ck ckb vstart pass iin
+wrdata startup.txt vin osc ck ckb vstart vboost pass iin
 .endc
 .end

@@ -1,77 +1,74 @@
 * two-phase clock drivers
 
-.subckt clkgen VIN OSC CK CKB PASS DISABLE VSS
 
-* Sizes keep W(nMOS)/W(pMOS) between 20 and 50: pfet_01v8_lvt gives 3.3e-7 A/um at VSG 0.3 V, tt,
-* nfet_01v8_lvt 1.7e-9 (tables/gmid/*_l0.35.csv), and an lvt pMOS at VSG 0 leaks 7.4e-8 A/um at ff, 70 C.
+* one final driver
+* The pull-up's source is VIN through two series devices: the STOP header (PASS, DISABLE) for
+* CK, two always-on copies for CKB, so both chains match. The predriver swings its gate from 0 to
+* VBOOST, so while running the off pull-up has VSG = VIN - VBOOST and the pull-down VGS = VBOOST.
+.subckt clock_driver IN OUT VIN FIRST SECOND VSS wheader=40 wpull_up=10 wpull_down=60
+xfirst head1 FIRST VIN VIN sky130_fd_pr__pfet_01v8_lvt w={wheader} l=0.35 ad={0.29*wheader} as={0.29*wheader} pd={2*wheader+0.58} ps={2*wheader+0.58}
+xsecond head2 SECOND head1 VIN sky130_fd_pr__pfet_01v8_lvt w={wheader} l=0.35 ad={0.29*wheader} as={0.29*wheader} pd={2*wheader+0.58} ps={2*wheader+0.58}
+xpull_up OUT IN head2 VIN sky130_fd_pr__pfet_01v8_lvt w={wpull_up} l=0.35 ad={0.29*wpull_up} as={0.29*wpull_up} pd={2*wpull_up+0.58} ps={2*wpull_up+0.58}
+xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wpull_down} l=0.35 ad={0.29*wpull_down} as={0.29*wpull_down} pd={2*wpull_down+0.58} ps={2*wpull_down+0.58}
+cwire_head head2 VSS 5f
+xdwell VSS VIN sky130_fd_pr__model__parasitic__diode_pd2nw area={1.6*(2*wheader+wpull_up)} perim={2*(2*wheader+wpull_up)+6}
+.ends clock_driver
 
-* STOP header
-* Both gates sit above VIN when high, so the stopped drivers draw no current from VIN.
-XHP HEAD PASS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XHD RAIL DISABLE HEAD VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* one inverter on VBOOST
+.subckt boost_inverter IN OUT VBOOST VSS wp=1 wn=1
+xp OUT IN VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+cwire OUT VSS 2f
+.ends boost_inverter
 
-* input stage, a copy of a ring stage
-XS0 S0 VSS RAIL VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT0 T0 OSC S0 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0 A OSC T0 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0 A OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt clkgen VIN VBOOST OSC CK CKB DCK DCKB PASS DISABLE VSS
 
-* buffer
-XP1 Y A RAIL VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input buffer
+* Every nMOS in the chain is five to ten times its pMOS: at VBOOST 0.35 to 0.4 V and ss, 0 C an
+* lvt nMOS passes about a tenth of what the lvt pMOS does.
+xbuffer OSC Y VBOOST VSS boost_inverter wp=0.42 wn=2
 
 * split: inverter to XB, pass gate to XA
-* The pass gate stands in for the inverter delay of the other branch.
-XP2 XB Y RAIL VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2 XB Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XGP XA VSS Y VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGN XA RAIL Y VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* The pass gate stands in for the inverter's delay in the other branch.
+xsplit Y XB VBOOST VSS boost_inverter wp=0.42 wn=4
+xgate_n XA VBOOST Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_xa XA VSS 2f
 
 * cross-coupled pull-downs
 * Each rising branch pulls the other down, so XA and XB switch together.
-* Wider pull-downs latch at ff, 70 C, 0.40 V, where they outrun the inverter pMOS.
-XKA XA XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XKB XB XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcross_a XA XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_b XB XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * predrivers
-XP3A PA XA RAIL VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3A PA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XP3B PB XB RAIL VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3B PB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpre_a XA PA VBOOST VSS boost_inverter wp=2 wn=20
+xpre_b XB PB VBOOST VSS boost_inverter wp=2 wn=20
 
-* CK driver with STOP pull-downs
-XPFA CK PA RAIL VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNFA CK PA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=30  $ drawn as 30 fingers of 10 um
-XSPA CK PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSDA CK DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* final drivers: CK from the inverter branch, so a stopped ring (OSC low) leaves CK low
+xdrive_ck PB CK VIN PASS DISABLE VSS clock_driver wheader=40 wpull_up=10 wpull_down=60
+xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=40 wpull_up=10 wpull_down=60
 
-* CKB driver, held high when stopped
-* The pump's cross-coupled stages need complementary phases while stopped; equal phases turn
-* both switches of a stage half on and discharge VSTART back into VIN.
-XPFB CKB PB RAIL VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNFB CKB PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=30  $ drawn as 30 fingers of 10 um
-XSPPB PB PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSDPB PB DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* doubler clocks, copies of CK and CKB
+* While VBOOST equals VIN every nMOS pull-down has only VGS = VIN and the pump's clocks are slow.
+* The doubler gets small drivers of its own so that it starts pumping on VIN alone; each nMOS
+* pull-down is ten times its pMOS, so it holds low against the pMOS leakage at VSG = 0.
+xpre_doubler_a XA PDA VBOOST VSS boost_inverter wp=0.42 wn=4
+xpre_doubler_b XB PDB VBOOST VSS boost_inverter wp=0.42 wn=4
+xdrive_dck PDB DCK VIN PASS DISABLE VSS clock_driver wheader=8 wpull_up=2 wpull_down=20
+xdrive_dckb PDA DCKB VIN VSS VSS VSS clock_driver wheader=8 wpull_up=2 wpull_down=20
 
-* STOP inverse, at VIN while running
-XNRP1 nr1 PASS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRP2 stopb DISABLE nr1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRN1 stopb PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRN2 stopb DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* STOP holds
+* CK is pulled low and CKB's pull-up gate held at VSS, both by gates above VIN, so the
+* stopped phases do not depend on VBOOST, which decays to VIN once the clocks stop.
+xstop_ck_pass CK PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop_ck_disable CK DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop_pa_pass PA PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop_pa_disable PA DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop_dck_pass DCK PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop_dck_disable DCK DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop_pda_pass PDA PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstop_pda_disable PDA DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CKB hold
-* A standard pMOS at VSG = VIN holds CKB against the off 300 um nMOS: 2e-9 A/um against
-* 5e-13 A/um at tt (tables/gmid/pfet_01v8_l0.15.csv, nfet_01v8_lvt_l0.35.csv). Running, its
-* gate sits at VIN and it leaks under 1 nA.
-XHOLDB CKB stopb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire estimates
-CWA A VSS 3f
-CWY Y VSS 3f
-CWXA XA VSS 3f
-CWXB XB VSS 3f
-CWPA PA VSS 3f
-CWPB PB VSS 3f
-CWSTOPB stopb VSS 1f
-
+* n-well of the VBOOST logic, capacitance only (see the ring's doubler stage)
+cwell_boost VBOOST VSS 5f
 .ends clkgen

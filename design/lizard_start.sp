@@ -5,8 +5,8 @@
 .include core.sp
 
 .subckt lizard_start VIN VOUT PASS RANGE DISABLE VSS
-Xring VIN osc PASS DISABLE VSS ring
-Xclkgen VIN osc ck ckb PASS DISABLE VSS clkgen
+Xring VIN osc dck dckb vboost PASS DISABLE VSS ring
+Xclkgen VIN vboost osc ck ckb dck dckb PASS DISABLE VSS clkgen
 Xpump VIN ck ckb hold vstart VSS pump
 Xcore vstart VOUT PASS hold RANGE DISABLE VSS core
 
@@ -28,4 +28,5 @@ XCout12 vstart VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * wire estimate
 Cvstart vstart VSS 20f
 Cosc osc VSS 5f
+Cboost vboost VSS 10f
 .ends

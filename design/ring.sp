@@ -1,128 +1,137 @@
-* ring oscillator
+* ring oscillator with its VBOOST doubler
 
-.subckt ring VIN OSC PASS DISABLE VSS
 
-* Each stage is an lvt inverter fed through a pfet_01v8 starving device with its gate at VSS.
-* pfet_01v8 at L 0.15 and VSG 0.3 V gives 2.1e-9 A/um at tt and 1.2e-10 at ss, 0 C
-* (tables/gmid/pfet_01v8_l0.15.csv), close to the lvt nMOS (nfet_01v8_lvt_l0.35.csv: 1.7e-9, 2.1e-10).
-* An lvt pMOS would give 3.3e-7 A/um (pfet_01v8_lvt_l0.35.csv) and no nMOS could pull low.
-* Two lvt pMOS in series cut the off-leakage at ff, 70 C, where the lvt pMOS threshold is 0.07 V.
+* one starved stage
+* A pfet_01v8 starver on VBOOST, mirrored from the reference, limits the rising edge, so the
+* current, not the rail, sets the delay. The lvt nMOS pulls down unstarved: its gate swings to
+* VBOOST once boosted. On VIN alone at ff, 70 C it must outrun the off lvt pMOS, which still
+* passes 31 nA at VSG = 0 (74 nA/um); at W 5 it gives 72 nA there.
+.subckt ring_stage IN OUT VBOOST BIASP VSS
+xstarve starved BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpull_up OUT IN starved VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cwire OUT VSS 1f
+.ends ring_stage
+
+* doubler stage, cross-coupled like the pump's
+* Its nMOS sit in a deep n-well with their p-well on VIN; the pMOS wells and the deep n-well
+* ring sit on VBOOST, never below VIN. It carries only the ring's and predrivers' charge, so its switches are
+* a quarter of the pump's.
+.subckt doubler_stage IN OUT CK CKB WELL VSS
+xinput_a flying_a flying_b IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xoutput_a flying_a flying_b OUT WELL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutput_b flying_b flying_a OUT WELL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* flying capacitors
+xcap_a flying_a CK sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcap_b flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+cbottom_a CK VSS 0
+cbottom_b CKB VSS 0
+cwire_a flying_a VSS 3f
+cwire_b flying_b VSS 3f
+
+* well junctions
+* The kit's well diodes carry a near-zero series resistance; on VBOOST, which floats while VIN
+* is 0 V, they stopped the operating point of the benches' reference sweep at ss. Their
+* capacitance is estimated instead.
+cpwell IN WELL 30f
+cdeep WELL VSS 40f
+.ends doubler_stage
+
+.subckt ring VIN OSC CK CKB VBOOST PASS DISABLE VSS
+
+* bias reference
+* The pfet_01v8 reference has VSG = VIN exactly, whatever VBOOST is, so its current is there
+* from the first moment on VIN. Its spread is that device's: 2.07 nA/um at tt, 0.123 at ss, 0 C,
+* 42 at ff, 70 C (tables/gmid/pfet_01v8_l0.15.csv). The lvt diode is wide so the reference keeps
+* about 0.1 V of VDS and passes 0.65 of its saturated current.
+xreference BIASN VSS VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* mirror onto VBOOST
+* A quarter of the reference, so the doubler carries little standing load. While VBOOST equals
+* VIN the mirror nMOS works at about 20 mV of VDS and the stages get about half their current;
+* once boosted they get all of it.
+xmirror BIASP BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode BIASP BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cbias_n BIASN VSS 3f
+
+* BIASP hold-down
+* The starvers' gate capacitance couples BIASP up with VBOOST at power-up, which cut the
+* starvers off; the mirror nMOS then took 0.9 ms to pull it back at ss, 0 C. A capacitor to VSS
+* keeps BIASP low at power-up, and the pMOS diode raises it to its level within a few us.
+xbias_cap BIASP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * stage 1, NOR with PASS and DISABLE
-* The series pMOS gated by PASS and DISABLE sit above VIN when high and cut the pull-up hard.
-XS1 S1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ1 Q1 PASS S1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XR1 R1 DISABLE Q1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT1 T1 OSC R1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 N1 OSC T1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 N1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XH1 N1 PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1 N1 DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C1 N1 VSS 2f  $ wire estimate
+* The series pMOS gated by PASS and DISABLE sit above VIN when high; the pull-downs rest N1 at VSS.
+xstarve1 starved1 BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xhead_pass h1 PASS starved1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhead_disable h2 DISABLE h1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpull_up1 N1 OSC h2 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpull_down1 N1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstop_pass N1 PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstop_disable N1 DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwire1 N1 VSS 1f
 
-* stage 2
-XS2 S2 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 T2 N1 S2 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 N2 N1 T2 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C2 N2 VSS 2f  $ wire estimate
+* stages 2 to 15
+xstage2 N1 N2 VBOOST BIASP VSS ring_stage
+xstage3 N2 N3 VBOOST BIASP VSS ring_stage
+xstage4 N3 N4 VBOOST BIASP VSS ring_stage
+xstage5 N4 N5 VBOOST BIASP VSS ring_stage
+xstage6 N5 N6 VBOOST BIASP VSS ring_stage
+xstage7 N6 N7 VBOOST BIASP VSS ring_stage
+xstage8 N7 N8 VBOOST BIASP VSS ring_stage
+xstage9 N8 N9 VBOOST BIASP VSS ring_stage
+xstage10 N9 N10 VBOOST BIASP VSS ring_stage
+xstage11 N10 N11 VBOOST BIASP VSS ring_stage
+xstage12 N11 N12 VBOOST BIASP VSS ring_stage
+xstage13 N12 N13 VBOOST BIASP VSS ring_stage
+xstage14 N13 N14 VBOOST BIASP VSS ring_stage
+xstage15 N14 OSC VBOOST BIASP VSS ring_stage
 
-* stage 3
-XS3 S3 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3 T3 N2 S3 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 N3 N2 T3 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C3 N3 VSS 2f  $ wire estimate
+* PASS keeper, off once PASS is high
+* Until VSTART is near 0.4 V the core cannot drive PASS. The keeper is gated by PASS inverted on
+* VIN through a standard nMOS, so it lets go only once the core drives PASS above about 0.5 V,
+* and then sinks an off lvt nMOS's leakage instead of the 55 nA that a VIN-gated keeper drew
+* at ff, 70 C, 0.40 V.
+xkeep_invert_p pass_low PASS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_invert_n pass_low PASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep PASS pass_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_keep pass_low VSS 1f
 
-* stage 4
-XS4 S4 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4 T4 N3 S4 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4 N4 N3 T4 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4 N4 N3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C4 N4 VSS 2f  $ wire estimate
+* PASS hold-down capacitor
+* The clock headers' gates couple the 1 us VIN step into PASS; 1 pF to VSS keeps the coupled
+* level under 0.1 V, so PASS does not stop the ring at power-up.
+xpass_cap PASS VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* stage 5
-XS5 S5 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT5 T5 N4 S5 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP5 N5 N4 T5 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN5 N5 N4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C5 N5 VSS 2f  $ wire estimate
+* VBOOST doubler, one pump stage from VIN
+xdouble VIN doubled CK CKB VBOOST VSS doubler_stage
 
-* stage 6
-XS6 S6 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT6 T6 N5 S6 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP6 N6 N5 T6 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN6 N6 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C6 N6 VSS 2f  $ wire estimate
+* selector, the higher of VIN and the doubler
+* A cross-coupled pair goes weak while the doubler's output passes VIN: at tt VBOOST sagged to
+* 0.21 V and the ring stalled. Both switches are driven from a sense node instead, which rises
+* once the doubler is about 0.15 V above VIN, so each switch has the full doubler level or VIN
+* on its gate. Until then the doubler carries no load. The sense pull-down is about equal to the
+* sense pMOS's leakage at VSG = 0 at ff, 70 C (74 nA/um, tables/gmid/pfet_01v8_lvt_l0.35.csv), so
+* the switch-over lies about 0.15 V above VIN at tt and ss and near VIN at ff.
+xselect_in VBOOST boosted VIN VBOOST sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xselect_doubled VBOOST boosted_low doubled VBOOST sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_up boosted VIN doubled VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense_down boosted VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_invert_p boosted_low boosted VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense_invert_n boosted_low boosted VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_boosted boosted VSS 1f
+cwire_boosted_low boosted_low VSS 1f
 
-* stage 7
-XS7 S7 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT7 T7 N6 S7 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP7 N7 N6 T7 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN7 N7 N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C7 N7 VSS 2f  $ wire estimate
+* VBOOST reservoir
+xreservoir VBOOST VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cwire_boost VBOOST VSS 10f
+cwire_doubled doubled VSS 3f
 
-* stage 8
-XS8 S8 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT8 T8 N7 S8 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP8 N8 N7 T8 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN8 N8 N7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C8 N8 VSS 2f  $ wire estimate
-
-* stage 9
-XS9 S9 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT9 T9 N8 S9 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP9 N9 N8 T9 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN9 N9 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C9 N9 VSS 2f  $ wire estimate
-
-* stage 10
-XS10 S10 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT10 T10 N9 S10 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP10 N10 N9 T10 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN10 N10 N9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C10 N10 VSS 2f  $ wire estimate
-
-* stage 11
-XS11 S11 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT11 T11 N10 S11 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP11 N11 N10 T11 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN11 N11 N10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C11 N11 VSS 2f  $ wire estimate
-
-* stage 12
-XS12 S12 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT12 T12 N11 S12 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP12 N12 N11 T12 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN12 N12 N11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C12 N12 VSS 2f  $ wire estimate
-
-* stage 13
-XS13 S13 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT13 T13 N12 S13 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP13 N13 N12 T13 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN13 N13 N12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C13 N13 VSS 2f  $ wire estimate
-
-* stage 14
-XS14 S14 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT14 T14 N13 S14 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP14 N14 N13 T14 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN14 N14 N13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C14 N14 VSS 2f  $ wire estimate
-
-* stage 15
-XS15 S15 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT15 T15 N14 S15 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP15 OSC N14 T15 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN15 OSC N14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-C15 OSC VSS 2f  $ wire estimate
-
-* PASS keeper
-* While VSTART is under about 0.4 V the core cannot drive PASS, and clock coupling into this
-* high-impedance net rectified it to 0.19 V, which half-stopped stage 1. A weak lvt pull-down
-* gated by VIN holds it low: 0.7 nA at tt and 90 pA at ss, 0 C (tables/gmid/nfet_01v8_lvt_l0.35.csv),
-* far below what the core's PASS driver sources once VSTART is up.
-XKEEP PASS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
+* n-wells to substrate
+* The VIN well carries the kit's diode; the VBOOST well only its estimated capacitance (see the
+* doubler stage).
+xdwell_in VSS VIN sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
+cwell_boost VBOOST VSS 10f
 .ends ring

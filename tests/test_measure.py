@@ -82,13 +82,17 @@ def test_detect_with_swapped_bumps_and_negative_gap(capsys):
 @pytest.mark.parametrize("case, d1_static_v, early_pass", [("startup/normal", 0.45, 0), ("startup/swapped", 0.52, 1)])
 def test_startup(capsys, case, d1_static_v, early_pass):
     # CK swings 0.28 V and CKB 0.26 V over the last periods in one case, the other way round in the other,
-    # and the smaller one swings 0.30 V earlier in the window
+    # and the smaller one swings 0.30 V earlier in the window; the slow 0.8 us edge is on CKB in one
+    # case and on CK in the other, in a 4 us period
     assert figures(capsys, "startup", case) == approx({
         "osc_hz": 250e3,
         "ck_swing_v": 0.26,
         "charge_v_per_ms": 5.0,
         "iin_avg_ua": (3 * 45 + 2 * 0.5 + 1 * 43.2) / 88.7,
         "early_pass": early_pass,
+        "ck_edge_pct": 20.0,
+        "vboost_v": 0.55,
+        "osc_vin_hz": 200e3,
     }, rel=1e-6)
 
 
@@ -99,6 +103,9 @@ def test_startup_without_pass_runs_to_the_end(capsys):
         "charge_v_per_ms": 0.25 / 0.105,
         "iin_avg_ua": (3 * 45 + 2 * 0.5 + 1 * 43.5 + 5.5 * 0.5 + 10 * 15.5) / 105,
         "early_pass": 0,
+        "ck_edge_pct": 20.0,
+        "vboost_v": 0.55,
+        "osc_vin_hz": 200e3,
     }, rel=1e-6)
 
 
@@ -150,6 +157,7 @@ FAILURES = [
     ("startup", "startup/no_oscillation", "fewer than 3"),
     ("startup", "startup/current_sign", "iin averages to zero or less"),
     ("startup", "startup/no_level", "no level t_step"),
+    ("startup", "startup/flat_clock", "ckb has 0 complete edges"),
     ("passon", "passon/no_load", "before VOUT reaches 90% of VSTART"),
     ("passon", "passon/already_high", "PASS is already high"),
     ("passon", "passon/garbled_level", "line 2 is not 'name value'"),

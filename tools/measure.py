@@ -217,8 +217,28 @@ def detect(directory):
     return figures
 
 
+def edge_times(time, signal, low, high):
+    """10 to 90% times of every complete rising and falling edge of signal between low and high."""
+    ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    edges = []
+    for direction, first, second in ((1, ten, ninety), (-1, ninety, ten)):
+        starts = crossings(time, signal - first, direction)
+        for end in crossings(time, signal - second, direction):
+            before = starts[starts < end]
+            if len(before):
+                edges.append(end - before[-1])
+    return np.array(edges)
+
+
+def first_period(time, osc, vin, start):
+    """Time between the oscillator's first two rising crossings of VIN/2 after start, or None."""
+    after = time >= start
+    rises = crossings(time[after], osc[after] - vin[after] / 2, 1)
+    return (rises[0], rises[1]) if len(rises) >= 2 else None
+
+
 def startup(directory):
-    table = read_table(directory / "startup.txt", ["time", "osc", "ck", "ckb", "vstart", "pass", "iin"])
+    table = read_table(directory / "startup.txt", ["time", "vin", "osc", "ck", "ckb", "vstart", "vboost", "pass", "iin"])
     levels = read_levels(directory / "levels.txt", ["d1_static_v", "t_step"])
     time, vstart = table["time"], table["vstart"]
     start = levels["t_step"]
@@ -232,8 +252,25 @@ def startup(directory):
     # oscillator and clocks over the last periods
     inside = (time >= start) & (time <= end)
     rises = last_periods(time[inside], table["osc"][inside])
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
     last = (time >= rises[0]) & (time <= rises[-1])
     swings = [np.ptp(table[clock][last]) for clock in ("ck", "ckb")]
+
+    # worst 10 to 90% clock edge over the last periods
+    worst = 0.0
+    for clock in ("ck", "ckb"):
+        signal = table[clock][last]
+        edges = edge_times(time[last], signal, signal.min(), signal.max())
+        if len(edges) < 2:
+            raise MeasureError(f"{clock} has {len(edges)} complete edges over the last periods, fewer than 2")
+        worst = max(worst, edges.max())
+
+    # ring on VIN alone: its first period after the step, before VBOOST has risen
+    first = first_period(time, table["osc"], table["vin"], start)
+    if first is None:
+        raise MeasureError("the oscillator crosses VIN/2 upward fewer than 2 times after the step")
+    lift = np.interp(first[1], time, table["vboost"] - table["vin"])
+    note(f"first period {first[0]:g} s to {first[1]:g} s, VBOOST {lift * 1e3:.0f} mV above VIN at its end")
 
     # charge and input current
     charge = np.interp(end, time, vstart) - np.interp(start, time, vstart)
@@ -242,11 +279,14 @@ def startup(directory):
         raise MeasureError("iin averages to zero or less: it must be the current into the IP")
     early = rise is not None and np.interp(rise, time, vstart) < levels["d1_static_v"]
     return [
-        ("osc_hz", (len(rises) - 1) / (rises[-1] - rises[0])),
+        ("osc_hz", 1 / period),
         ("ck_swing_v", min(swings)),
         ("charge_v_per_ms", charge / ((end - start) * 1e3)),
         ("iin_avg_ua", current * 1e6),
         ("early_pass", int(early)),
+        ("ck_edge_pct", 100 * worst / period),
+        ("vboost_v", table["vboost"][last].mean()),
+        ("osc_vin_hz", 1 / (first[1] - first[0])),
     ]
 
 

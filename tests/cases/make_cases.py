@@ -127,21 +127,38 @@ def make_detect(folder):
         print(f"wrote {folder / name}")
 
 
-# startup: 200 kHz around 0.35 V up to 25 us, then 250 kHz around 0.15 V, PASS at 93.7 us, VSTART at 5 V/ms
+# startup: 200 kHz around VIN/2 up to 25 us, then 250 kHz around 0.15 V, PASS at 93.7 us, VSTART at 5 V/ms;
+# trapezoid clocks with 10 to 90% edges of 0.4 us and 0.8 us in the 4 us period, VBOOST settles at 0.55 V
+
+def trapezoid(time, start, period, edge, high_until):
+    """0 to 1 over edge from each period's start, held to high_until, back to 0 over edge."""
+    phase = (time - start) % period
+    return np.clip(np.minimum(phase / edge, (high_until + edge - phase) / edge), 0, 1)
+
 
 def make_startup(folder):
     time = np.arange(221) * 0.5 * US
     step, switch, rise = 5 * US, 25 * US, 93.7 * US
+    vin = np.full_like(time, 0.29)
 
-    def run(ck=0.28, ckb=0.26, ck_early=0.28, ckb_early=0.30, passes=True, oscillates=True, sign=1):
+    def run(ck=0.28, ckb=0.26, ck_early=0.28, ckb_early=0.30, slow="ckb", passes=True, oscillates=True, sign=1):
         early = time < switch
         late = time >= 96 * US if passes else np.zeros_like(early)
-        phase = np.where(early, 2 * np.pi * 200e3 * (time - step), 2 * np.pi * 250e3 * (time - switch))
+        phase = np.where(early, 2 * np.pi * 200e3 * (time - 6 * US), 2 * np.pi * 250e3 * (time - switch))
         phase = np.where(late, 2 * np.pi * 500e3 * (time - 96 * US), phase)
         wave = np.where(time < step, 0.0, np.sin(phase))
-        osc = np.where(early, 0.35 + 0.25 * wave, 0.15 + 0.12 * wave) if oscillates else np.full_like(time, 0.15)
+        osc = np.where(early, vin / 2 + 0.25 * wave, 0.15 + 0.12 * wave) if oscillates else np.full_like(time, 0.15)
+        osc = np.where(time < step, 0.0, osc)
+
+        # clocks: sine early, trapezoids in step with the oscillator later
+        fast = trapezoid(time, switch, 4 * US, 0.5 * US, 2.0 * US)
+        slow_wave = 1 - trapezoid(time, switch, 4 * US, 1.0 * US, 2.0 * US)
+        ck_late, ckb_late = (fast, slow_wave) if slow == "ckb" else (1 - slow_wave, 1 - fast)
         ck_amplitude = np.select([early, late], [ck_early, 0.10], ck)
         ckb_amplitude = np.select([early, late], [ckb_early, 0.10], ckb)
+        ck_wave = np.where(early | late, 0.15 + ck_amplitude / 2 * wave, 0.15 + ck_amplitude * (ck_late - 0.5))
+        ckb_wave = np.where(early | late, 0.15 - ckb_amplitude / 2 * wave, 0.15 + ckb_amplitude * (ckb_late - 0.5))
+
         vstart = np.where(time < step, 0.05, 0.05 + 5000 * (time - step))
         if passes:
             vstart = np.where(time <= 94 * US, vstart, 0.05 + 5000 * (94 * US - step) - 20000 * (time - 94 * US))
@@ -152,24 +169,31 @@ def make_startup(folder):
         pass_[np.isclose(time, 6 * US)] = 0.04
         corners = np.array([0, 4.5, 5, 50, 50.5, 94, 94.5, 110]) * US
         iin = np.interp(time, corners, np.array([0, 0, 3, 3, 1, 1, 10, 10]) * UA)
+        vboost = np.interp(time, np.array([0, 15, 20, 110]) * US, [0.29, 0.29, 0.55, 0.55])
+        if not oscillates:
+            ck_wave = np.full_like(time, 0.15)
         return {"startup.txt": {
             "time": time,
-            "vin": np.full_like(time, 0.29),
+            "vin": vin,
             "osc": osc,
-            "ck": 0.15 + ck_amplitude / 2 * wave,
-            "ckb": 0.15 - ckb_amplitude / 2 * wave,
+            "ck": ck_wave,
+            "ckb": ckb_wave,
             "vstart": vstart,
+            "vboost": vboost,
             "pass": pass_,
             "iin": sign * iin,
         }}
 
     levels = {"d1_static_v": 0.45, "t_step": step}
     save(folder, "normal", run(), levels)
-    save(folder, "swapped", run(ck=0.26, ckb=0.28, ck_early=0.30, ckb_early=0.28), {"d1_static_v": 0.52, "t_step": step})
+    save(folder, "swapped", run(ck=0.26, ckb=0.28, ck_early=0.30, ckb_early=0.28, slow="ck"), {"d1_static_v": 0.52, "t_step": step})
     save(folder, "no_pass", run(passes=False), levels)
     save(folder, "no_oscillation", run(oscillates=False), levels)
     save(folder, "current_sign", run(sign=-1), levels)
     save(folder, "no_level", run(), {"d1_static_v": 0.45}, rows=40)
+    flat = run()
+    flat["startup.txt"]["ckb"] = np.full_like(time, 0.15)
+    save(folder, "flat_clock", flat, levels)
     garble(folder, "normal", "startup.txt", "ckb")
 
 
