@@ -4,12 +4,13 @@
 * one starved stage
 * A pfet_01v8 starver on VBOOST, mirrored from the reference, limits the rising edge, so the
 * current, not the rail, sets the delay. The lvt nMOS pulls down unstarved: its gate swings to
-* VBOOST once boosted. On VIN alone at ff, 70 C it must outrun the off lvt pMOS, which still
-* passes 31 nA at VSG = 0 (74 nA/um); at W 5 it gives 72 nA there.
+* VBOOST once boosted. On VIN alone at ff, 70 C it is weaker than the off lvt pMOS, which still
+* passes 31 nA at VSG = 0 (74 nA/um); a W 5 pull-down cured that there but slowed the typical
+* cold start from 2.19 to 2.32 ms, so it is not kept.
 .subckt ring_stage IN OUT VBOOST BIASP VSS
 xstarve starved BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpull_up OUT IN starved VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwire OUT VSS 1f
 .ends ring_stage
 
@@ -69,7 +70,7 @@ xstarve1 starved1 BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.6
 xhead_pass h1 PASS starved1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhead_disable h2 DISABLE h1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpull_up1 N1 OSC h2 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpull_down1 N1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpull_down1 N1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xstop_pass N1 PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstop_disable N1 DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire1 N1 VSS 1f
