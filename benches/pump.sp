@@ -37,6 +37,7 @@ save i(vstart) i(vinput) v(clock) i(vsupply)
 tran 0.1u 0.8m 0 0.2u
 meas tran t_first when v(clock)=$&clock_middle rise=3 from=0.5m
 meas tran t_last when v(clock)=$&clock_middle rise=13 from=0.5m
+* The windows are kept as variables: vectors of this run are gone once the next run starts.
 let period = (t_last - t_first)/10
 let t_stop = 0.5m + 30*period
 let t_end = t_stop + 15*period
@@ -44,21 +45,28 @@ let from = t_stop - 15*period
 let from_reverse = t_stop + 5*period
 let step = period/100
 let step_max = period/50
+set period = $&period
+set t_stop = $&t_stop
+set t_end = $&t_end
+set from = $&from
+set from_reverse = $&from_reverse
+set step = $&step
+set step_max = $&step_max
 
 * first hold point
-alterparam t_stop=$&t_stop
+alterparam t_stop=$t_stop
 reset
-tran $&step $&t_stop 0 $&step_max
-meas tran i_low avg i(vstart) from=$&from to=$&t_stop
+tran $step $t_stop 0 $step_max
+meas tran i_low avg i(vstart) from=$from to=$t_stop
 set i_low = $&i_low
 
 * second hold point, then reverse charge with the clocks stopped
 alterparam vhold=1.1
 reset
-tran $&step $&t_end 0 $&step_max
-meas tran i_high avg i(vstart) from=$&from to=$&t_stop
-meas tran i_input avg i(vsupply) from=$&from to=$&t_stop
-meas tran i_reverse avg i(vstart) from=$&from_reverse to=$&t_end
+tran $step $t_end 0 $step_max
+meas tran i_high avg i(vstart) from=$from to=$t_stop
+meas tran i_input avg i(vsupply) from=$from to=$t_stop
+meas tran i_reverse avg i(vstart) from=$from_reverse to=$t_end
 set i_high = $&i_high
 set i_input = $&i_input
 set i_reverse = $&i_reverse
@@ -67,9 +75,9 @@ set i_reverse = $&i_reverse
 let pump_rout_mohm = (1.1 - 0.6)/($i_low - $i_high)/1e6
 let pump_voc_v = 1.1 + $i_high*pump_rout_mohm*1e6
 let pump_iout_na = $i_high*1e9
-let pump_iin_ua = -$i_input*1e6
-let pump_reverse_fc = -$i_reverse*period*1e15
-let pump_clock_hz = 1/period
+let pump_iin_ua = -1e6*($i_input)
+let pump_reverse_fc = -1e15*($i_reverse)*($period)
+let pump_clock_hz = 1/$period
 echo "pump_voc_v = $&pump_voc_v"
 echo "pump_rout_mohm = $&pump_rout_mohm"
 echo "pump_iout_na = $&pump_iout_na"
