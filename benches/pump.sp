@@ -19,6 +19,7 @@ xclkgen input vboost osc clock clock_bar doubler_clock doubler_clock_bar pass di
 * output held
 .param vhold=0.6
 .csparam clock_middle={vdd/2}
+.csparam clock_boosted={1.5*vdd}
 vstart output 0 {vhold}
 * pump running: hold low
 vhold hold 0 0
@@ -33,15 +34,35 @@ set num_threads=1
 save i(vstart) i(vinput) v(clock) i(vsupply)
 
 * clock period at this corner, from a first run with the clocks free
-* The ring and VBOOST settle within 0.5 ms at ss, 0 C; the period is taken after that.
-tran 0.1u 0.8m 0 0.2u
-meas tran t_first when v(clock)=$&clock_middle rise=3 from=0.5m
-meas tran t_last when v(clock)=$&clock_middle rise=13 from=0.5m
+* The run goes on until VBOOST has risen to 1.5 VIN and 0.2 ms more, so a slow corner is not cut
+* short and a fast one is not simulated for longer than it needs; the period is then taken over
+* the last five clock periods found, wherever they lie.
+save v(vboost)
+stop when v(vboost) > $&clock_boosted
+tran 0.1u 4m 0 0.2u
+let t_boosted = time[length(time)-1]
+if t_boosted > 3.99m
+  echo "pump bench: VBOOST never reached 1.5 VIN"
+end
+let t_settled = t_boosted + 0.2m
+delete all
+stop when time > $&t_settled
+resume
+meas tran t_last when v(clock)=$&clock_middle rise=LAST
+let cut = t_last - 1n
+meas tran t_first when v(clock)=$&clock_middle rise=LAST to=$&cut
+let count = 1
+while count < 5
+  let cut = t_first - 1n
+  meas tran t_first when v(clock)=$&clock_middle rise=LAST to=$&cut
+  let count = count + 1
+end
 * The windows are kept as variables: vectors of this run are gone once the next run starts.
-let period = (t_last - t_first)/10
-let t_stop = 0.5m + 30*period
+* The pump settles for 40 periods from its near-profile start before each 20-period window.
+let period = (t_last - t_first)/5
+let t_stop = t_settled + 60*period
 let t_end = t_stop + 15*period
-let from = t_stop - 15*period
+let from = t_stop - 20*period
 let from_reverse = t_stop + 5*period
 let step = period/100
 let step_max = period/50
@@ -52,6 +73,7 @@ set from = $&from
 set from_reverse = $&from_reverse
 set step = $&step
 set step_max = $&step_max
+echo "pump bench: period $period s, VBOOST risen at $&t_boosted s"
 
 * first hold point
 alterparam t_stop=$t_stop

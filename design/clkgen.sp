@@ -5,34 +5,41 @@
 * The pull-up's source is VIN through two series devices: the STOP header (PASS, DISABLE) for
 * CK, two always-on copies for CKB, so both chains match. The predriver swings its gate from 0 to
 * VBOOST, so while running the off pull-up has VSG = VIN - VBOOST and the pull-down VGS = VBOOST.
+* The pull-down sits in a p-well on VIN inside a deep n-well on VIN: 0.3 V of forward body bias
+* lowers its threshold and multiplies its current several times at VGS 0.3 to 0.5 V, which is
+* all VBOOST gives while it rises. Its source and drain junctions then conduct forward by up to
+* VIN; the MOS junction areas and the deep n-well diode carry that current in the simulation.
 .subckt clock_driver IN OUT VIN FIRST SECOND VSS wheader=40 wpull_up=10 wpull_down=60
 xfirst head1 FIRST VIN VIN sky130_fd_pr__pfet_01v8_lvt w={wheader} l=0.35 ad={0.29*wheader} as={0.29*wheader} pd={2*wheader+0.58} ps={2*wheader+0.58}
 xsecond head2 SECOND head1 VIN sky130_fd_pr__pfet_01v8_lvt w={wheader} l=0.35 ad={0.29*wheader} as={0.29*wheader} pd={2*wheader+0.58} ps={2*wheader+0.58}
 xpull_up OUT IN head2 VIN sky130_fd_pr__pfet_01v8_lvt w={wpull_up} l=0.35 ad={0.29*wpull_up} as={0.29*wpull_up} pd={2*wpull_up+0.58} ps={2*wpull_up+0.58}
-xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wpull_down} l=0.35 ad={0.29*wpull_down} as={0.29*wpull_down} pd={2*wpull_down+0.58} ps={2*wpull_down+0.58}
+xpull_down OUT IN VSS VIN sky130_fd_pr__nfet_01v8_lvt w={wpull_down} l=0.35 ad={0.29*wpull_down} as={0.29*wpull_down} pd={2*wpull_down+0.58} ps={2*wpull_down+0.58}
 cwire_head head2 VSS 5f
 xdwell VSS VIN sky130_fd_pr__model__parasitic__diode_pd2nw area={1.6*(2*wheader+wpull_up)} perim={2*(2*wheader+wpull_up)+6}
+xdeep VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area={2*wpull_down+20} perim={2*wpull_down+24}
 .ends clock_driver
 
-* one inverter on VBOOST
-.subckt boost_inverter IN OUT VBOOST VSS wp=1 wn=1
+* one inverter on VBOOST, its nMOS body on BODY
+.subckt boost_inverter IN OUT VBOOST BODY VSS wp=1 wn=1
 xp OUT IN VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn OUT IN VSS BODY sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 cwire OUT VSS 2f
 .ends boost_inverter
 
 .subckt clkgen VIN VBOOST OSC CK CKB DCK DCKB PASS DISABLE VSS
 
-* input buffer
-* Every nMOS in the chain is five to ten times its pMOS: at VBOOST 0.35 to 0.4 V and ss, 0 C an
-* lvt nMOS passes about a tenth of what the lvt pMOS does.
-xbuffer OSC Y VBOOST VSS boost_inverter wp=0.42 wn=2
+* input buffer, three inverters
+* The ring's starved rising edge takes about a quarter of the period's stage delay; the first two
+* inverters square it, so the split sees a sharp Y and both branches flip at one moment.
+xsquare1 OSC S1 VBOOST VSS VSS boost_inverter wp=0.42 wn=1.5
+xsquare2 S1 S2 VBOOST VSS VSS boost_inverter wp=0.42 wn=2
+xbuffer S2 Y VBOOST VSS VSS boost_inverter wp=1 wn=4
 
 * split: inverter to XB, pass gate to XA
 * The pass gate stands in for the inverter's delay in the other branch.
-xsplit Y XB VBOOST VSS boost_inverter wp=0.42 wn=4
+xsplit Y XB VBOOST VSS VSS boost_inverter wp=1 wn=4
 xgate_n XA VBOOST Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_xa XA VSS 2f
 
 * cross-coupled pull-downs
@@ -40,22 +47,30 @@ cwire_xa XA VSS 2f
 xcross_a XA XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcross_b XB XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* predrivers
-xpre_a XA PA VBOOST VSS boost_inverter wp=2 wn=20
-xpre_b XB PB VBOOST VSS boost_inverter wp=2 wn=20
+* predrivers, nMOS bodies on VIN
+* Each drives 0.85 pF of final gates from VBOOST; the nMOS five times the pMOS, as VBOOST
+* gives the pMOS VSG 0.45 to 0.55 V but the nMOS only the same VGS.
+xpre_a XA PA VBOOST VIN VSS boost_inverter wp=6 wn=12
+xpre_b XB PB VBOOST VIN VSS boost_inverter wp=6 wn=12
 
 * final drivers: CK from the inverter branch, so a stopped ring (OSC low) leaves CK low
-xdrive_ck PB CK VIN PASS DISABLE VSS clock_driver wheader=40 wpull_up=10 wpull_down=60
-xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=40 wpull_up=10 wpull_down=60
+* The pump loads each phase with about 20 pF once its switches conduct (six stages of 3.1 pF,
+* in series through the switches with the other phase). At ss, 0 C the lvt pull-up has
+* 15 nA/um at VSG 0.3 V (tables/gmid/pfet_01v8_lvt_l0.35.csv); W 200 behind headers of 500 gives
+* about 1.5 uA, a 10 to 90% edge near 5 us. The pull-down, at VGS = VBOOST with forward body
+* bias, is sized so that CKB falls as fast as CK rises; a W 40 pull-down at VBOOST 0.45 V fell
+* ten times slower and CKB overshot VIN by 50 mV while CK rose.
+xdrive_ck PB CK VIN PASS DISABLE VSS clock_driver wheader=500 wpull_up=200 wpull_down=40
+xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=500 wpull_up=200 wpull_down=40
 
 * doubler clocks, copies of CK and CKB
 * While VBOOST equals VIN every nMOS pull-down has only VGS = VIN and the pump's clocks are slow.
-* The doubler gets small drivers of its own so that it starts pumping on VIN alone; each nMOS
-* pull-down is ten times its pMOS, so it holds low against the pMOS leakage at VSG = 0.
-xpre_doubler_a XA PDA VBOOST VSS boost_inverter wp=0.42 wn=4
-xpre_doubler_b XB PDB VBOOST VSS boost_inverter wp=0.42 wn=4
-xdrive_dck PDB DCK VIN PASS DISABLE VSS clock_driver wheader=8 wpull_up=2 wpull_down=20
-xdrive_dckb PDA DCKB VIN VSS VSS VSS clock_driver wheader=8 wpull_up=2 wpull_down=20
+* The doubler gets drivers of its own for its 7.2 pF a side, so that it starts pumping on VIN
+* alone, where the ring runs at the start current: 1.8 kHz at ss, 0 C.
+xpre_doubler_a XA PDA VBOOST VIN VSS boost_inverter wp=1.5 wn=8
+xpre_doubler_b XB PDB VBOOST VIN VSS boost_inverter wp=1.5 wn=8
+xdrive_dck PDB DCK VIN PASS DISABLE VSS clock_driver wheader=100 wpull_up=35 wpull_down=40
+xdrive_dckb PDA DCKB VIN VSS VSS VSS clock_driver wheader=100 wpull_up=35 wpull_down=40
 
 * STOP holds
 * CK is pulled low and CKB's pull-up gate held at VSS, both by gates above VIN, so the

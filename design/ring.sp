@@ -2,13 +2,17 @@
 
 
 * one starved stage
-* A pfet_01v8 starver on VBOOST, mirrored from the reference, limits the rising edge, so the
-* current, not the rail, sets the delay. The lvt nMOS pulls down unstarved: its gate swings to
-* VBOOST once boosted. On VIN alone at ff, 70 C it is weaker than the off lvt pMOS, which still
-* passes 31 nA at VSG = 0 (74 nA/um); a W 5 pull-down cured that there but slowed the typical
-* cold start from 2.19 to 2.32 ms, so it is not kept.
+* Two starvers feed the pull-up. The start mirror carries the current of an lvt nMOS with
+* VGS = VIN, so on VIN alone the ring runs only as fast as the clock drivers' nMOS can follow.
+* The main starver is an lvt pMOS with its gate at VSS: VSG = VBOOST, so its current rises with
+* VBOOST through the bootstrap. At VSG 0.6 V it spreads 3.1x from ss, 0 C to tt and 1.9x to ff,
+* 70 C, against 22x and 7.3x at VSG = VIN (tables/gmid/pfet_01v8_lvt_l0.35.csv): a starver with
+* VSG = VIN or VBOOST - VIN ran at 7 MHz at ff, 70 C, where the pump's 20 pF clock, fed through
+* the harvester's 1 kOhm, cannot have edges under 5% of the period. L 20 um (the longest bin)
+* sets f(tt) near 200 kHz at VBOOST 0.55 V.
 .subckt ring_stage IN OUT VBOOST BIASP VSS
-xstarve starved BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstart starved BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain starved VSS VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpull_up OUT IN starved VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwire OUT VSS 1f
@@ -21,14 +25,14 @@ cwire OUT VSS 1f
 .subckt doubler_stage IN OUT CK CKB WELL VSS
 xinput_a flying_a flying_b IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xoutput_a flying_a flying_b OUT WELL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutput_b flying_b flying_a OUT WELL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutput_a flying_a flying_b OUT WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoutput_b flying_b flying_a OUT WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * flying capacitors
-xcap_a flying_a CK sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcap_b flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-cbottom_a CK VSS 0
-cbottom_b CKB VSS 0
+xcap_a flying_a CK sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcap_b flying_b CKB sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+cbottom_a CK VSS 360f
+cbottom_b CKB VSS 360f
 cwire_a flying_a VSS 3f
 cwire_b flying_b VSS 3f
 
@@ -42,31 +46,18 @@ cdeep WELL VSS 40f
 
 .subckt ring VIN OSC CK CKB VBOOST PASS DISABLE VSS
 
-* bias reference
-* The pfet_01v8 reference has VSG = VIN exactly, whatever VBOOST is, so its current is there
-* from the first moment on VIN. Its spread is that device's: 2.07 nA/um at tt, 0.123 at ss, 0 C,
-* 42 at ff, 70 C (tables/gmid/pfet_01v8_l0.15.csv). The lvt diode is wide so the reference keeps
-* about 0.1 V of VDS and passes 0.65 of its saturated current.
-xreference BIASN VSS VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-
-* mirror onto VBOOST
-* A quarter of the reference, so the doubler carries little standing load. While VBOOST equals
-* VIN the mirror nMOS works at about 20 mV of VDS and the stages get about half their current;
-* once boosted they get all of it.
-xmirror BIASP BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode BIASP BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbias_n BIASN VSS 3f
-
-* BIASP hold-down
-* The starvers' gate capacitance couples BIASP up with VBOOST at power-up, which cut the
-* starvers off; the mirror nMOS then took 0.9 ms to pull it back at ss, 0 C. A capacitor to VSS
-* keeps BIASP low at power-up, and the pMOS diode raises it to its level within a few us.
-xbias_cap BIASP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* start reference
+* An lvt nMOS with VGS = VIN sets the start current, so on VIN alone the ring's speed follows
+* the doubler drivers' nMOS, which also have only VIN on their gates: 0.21 nA/um at ss, 0 C,
+* 1.7 at tt, 14.5 at ff, 70 C (tables/gmid/nfet_01v8_lvt_l0.35.csv). Each stage mirrors it 1:1.
+xreference BIASP VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmirror_diode BIASP BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cbias BIASP VSS 2f
 
 * stage 1, NOR with PASS and DISABLE
 * The series pMOS gated by PASS and DISABLE sit above VIN when high; the pull-downs rest N1 at VSS.
-xstarve1 starved1 BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstart1 starved1 BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain1 starved1 VSS VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhead_pass h1 PASS starved1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhead_disable h2 DISABLE h1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpull_up1 N1 OSC h2 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -126,7 +117,7 @@ cwire_boosted boosted VSS 1f
 cwire_boosted_low boosted_low VSS 1f
 
 * VBOOST reservoir
-xreservoir VBOOST VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xreservoir VBOOST VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cwire_boost VBOOST VSS 10f
 cwire_doubled doubled VSS 3f
 
