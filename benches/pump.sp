@@ -19,7 +19,7 @@ xclkgen input vboost osc clock clock_bar doubler_clock doubler_clock_bar pass di
 * output held
 .param vhold=0.6
 .csparam clock_middle={vdd/2}
-.csparam clock_boosted={1.5*vdd}
+.csparam clock_boosted={1.4*vdd}
 vstart output 0 {vhold}
 * pump running: hold low
 vhold hold 0 0
@@ -34,7 +34,7 @@ set num_threads=1
 save i(vstart) i(vinput) v(clock) i(vsupply)
 
 * clock period at this corner, from a first run with the clocks free
-* The run goes on until VBOOST has risen to 1.5 VIN and 0.2 ms more, so a slow corner is not cut
+* The run goes on until VBOOST has risen to 1.4 VIN and 0.2 ms more, so a slow corner is not cut
 * short and a fast one is not simulated for longer than it needs; the period is then taken over
 * the last five clock periods found, wherever they lie.
 save v(vboost)
@@ -42,7 +42,7 @@ stop when v(vboost) > $&clock_boosted
 tran 0.1u 4m 0 0.2u
 let t_boosted = time[length(time)-1]
 if t_boosted > 3.99m
-  echo "pump bench: VBOOST never reached 1.5 VIN"
+  echo "pump bench: VBOOST never reached 1.4 VIN"
 end
 let t_settled = t_boosted + 0.2m
 delete all

@@ -20,8 +20,8 @@ xdeep VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area={2*wpull_down+20}
 .ends clock_driver
 
 * one inverter on VBOOST, its nMOS body on BODY
-.subckt boost_inverter IN OUT VBOOST BODY VSS wp=1 wn=1
-xp OUT IN VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.subckt boost_inverter IN OUT VBOOST BODY VSS wp=1 wn=1 lp=0.35
+xp OUT IN VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xn OUT IN VSS BODY sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 cwire OUT VSS 2f
 .ends boost_inverter
@@ -31,35 +31,39 @@ cwire OUT VSS 2f
 * input buffer, three inverters
 * The ring's starved rising edge takes about a quarter of the period's stage delay; the first two
 * inverters square it, so the split sees a sharp Y and both branches flip at one moment.
-xsquare1 OSC S1 VBOOST VSS VSS boost_inverter wp=0.42 wn=1.5
-xsquare2 S1 S2 VBOOST VSS VSS boost_inverter wp=0.42 wn=2
-xbuffer S2 Y VBOOST VSS VSS boost_inverter wp=1 wn=4
+* At ff, 70 C on VIN alone an lvt pMOS at VSG = 0 passes 74 nA/um and an lvt nMOS at VGS 0.27 V
+* about 8: with L 0.35 pMOS every inverter of the chain stuck near 0.25 V and the clocks never
+* ran. The chain's nMOS have forward body bias and its pMOS are long.
+xsquare1 OSC S1 VBOOST VIN VSS boost_inverter wp=0.42 wn=1.5 lp=2
+xsquare2 S1 S2 VBOOST VIN VSS boost_inverter wp=0.42 wn=2 lp=2
+xbuffer S2 Y VBOOST VIN VSS boost_inverter wp=1 wn=4 lp=1
 
 * split: inverter to XB, pass gate to XA
 * The pass gate stands in for the inverter's delay in the other branch.
-xsplit Y XB VBOOST VSS VSS boost_inverter wp=1 wn=4
+xsplit Y XB VBOOST VIN VSS boost_inverter wp=1 wn=4 lp=1
 xgate_n XA VBOOST Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_xa XA VSS 2f
 
 * cross-coupled pull-downs
 * Each rising branch pulls the other down, so XA and XB switch together.
-xcross_a XA XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcross_b XB XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_a XA XB VSS VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_b XB XA VSS VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * predrivers, nMOS bodies on VIN
-* Each drives 0.85 pF of final gates from VBOOST; the nMOS five times the pMOS, as VBOOST
-* gives the pMOS VSG 0.45 to 0.55 V but the nMOS only the same VGS.
-xpre_a XA PA VBOOST VIN VSS boost_inverter wp=6 wn=12
-xpre_b XB PB VBOOST VIN VSS boost_inverter wp=6 wn=12
+* Each drives 0.85 pF of final gates from VBOOST. The nMOS, with forward body bias, is about
+* half as strong as the pMOS, so a final pull-up (on once its gate falls 0.15 V) turns on no
+* earlier than the other phase's pull-down (on once its gate rises 0.3 V).
+xpre_a XA PA VBOOST VIN VSS boost_inverter wp=6 wn=12 lp=0.5
+xpre_b XB PB VBOOST VIN VSS boost_inverter wp=6 wn=12 lp=0.5
 
 * final drivers: CK from the inverter branch, so a stopped ring (OSC low) leaves CK low
 * The pump loads each phase with about 20 pF once its switches conduct (six stages of 3.1 pF,
 * in series through the switches with the other phase). At ss, 0 C the lvt pull-up has
 * 15 nA/um at VSG 0.3 V (tables/gmid/pfet_01v8_lvt_l0.35.csv); W 200 behind headers of 500 gives
-* about 1.5 uA, a 10 to 90% edge near 5 us. The pull-down, at VGS = VBOOST with forward body
-* bias, is sized so that CKB falls as fast as CK rises; a W 40 pull-down at VBOOST 0.45 V fell
-* ten times slower and CKB overshot VIN by 50 mV while CK rose.
+* about 1.5 uA, a 10 to 90% edge near 4 us. The pull-down, at VGS = VBOOST, has forward body
+* bias: without it a W 40 pull-down at VBOOST 0.45 V fell ten times slower than CK rose, and CKB
+* overshot VIN by 50 mV while CK rose.
 xdrive_ck PB CK VIN PASS DISABLE VSS clock_driver wheader=500 wpull_up=200 wpull_down=40
 xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=500 wpull_up=200 wpull_down=40
 
@@ -67,10 +71,10 @@ xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=500 wpull_up=200 wpull_do
 * While VBOOST equals VIN every nMOS pull-down has only VGS = VIN and the pump's clocks are slow.
 * The doubler gets drivers of its own for its 7.2 pF a side, so that it starts pumping on VIN
 * alone, where the ring runs at the start current: 1.8 kHz at ss, 0 C.
-xpre_doubler_a XA PDA VBOOST VIN VSS boost_inverter wp=1.5 wn=8
-xpre_doubler_b XB PDB VBOOST VIN VSS boost_inverter wp=1.5 wn=8
-xdrive_dck PDB DCK VIN PASS DISABLE VSS clock_driver wheader=100 wpull_up=35 wpull_down=40
-xdrive_dckb PDA DCKB VIN VSS VSS VSS clock_driver wheader=100 wpull_up=35 wpull_down=40
+xpre_doubler_a XA PDA VBOOST VIN VSS boost_inverter wp=1.5 wn=8 lp=0.5
+xpre_doubler_b XB PDB VBOOST VIN VSS boost_inverter wp=1.5 wn=8 lp=0.5
+xdrive_dck PDB DCK VIN PASS DISABLE VSS clock_driver wheader=100 wpull_up=35 wpull_down=100
+xdrive_dckb PDA DCKB VIN VSS VSS VSS clock_driver wheader=100 wpull_up=35 wpull_down=100
 
 * STOP holds
 * CK is pulled low and CKB's pull-up gate held at VSS, both by gates above VIN, so the

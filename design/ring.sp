@@ -9,19 +9,23 @@
 * 70 C, against 22x and 7.3x at VSG = VIN (tables/gmid/pfet_01v8_lvt_l0.35.csv): a starver with
 * VSG = VIN or VBOOST - VIN ran at 7 MHz at ff, 70 C, where the pump's 20 pF clock, fed through
 * the harvester's 1 kOhm, cannot have edges under 5% of the period. L 20 um (the longest bin)
-* sets f(tt) near 200 kHz at VBOOST 0.55 V.
-.subckt ring_stage IN OUT VBOOST BIASP VSS
+* sets f(tt) near 200 kHz at VBOOST 0.47 V.
+* The pull-down's p-well sits on VIN in a deep n-well on VIN (forward body bias): at ff, 70 C on
+* VIN alone the main starver passes about 35 nA at VSG 0.3 V, and a W 1.5 pull-down without body
+* bias (22 nA) lost to it, so the ring stalled with its nodes mid-rail.
+.subckt ring_stage IN OUT VIN VBOOST BIASP VSS
 xstart starved BIASP VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmain starved VSS VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpull_up OUT IN starved VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull_down OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpull_down OUT IN VSS VIN sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwire OUT VSS 1f
 .ends ring_stage
 
 * doubler stage, cross-coupled like the pump's
 * Its nMOS sit in a deep n-well with their p-well on VIN; the pMOS wells and the deep n-well
-* ring sit on VBOOST, never below VIN. It carries only the ring's and predrivers' charge, so its switches are
-* a quarter of the pump's.
+* ring sit on VBOOST, never below VIN. Its load is the charge of the ring and of about 2 pF of
+* final-driver gates each cycle; at 7.2 pF a side it holds VBOOST near 0.47 V (2.45 pF gave
+* 0.35 V). The output pMOS are W 8 so the flying cap reaches the reservoir within an edge.
 .subckt doubler_stage IN OUT CK CKB WELL VSS
 xinput_a flying_a flying_b IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -61,26 +65,26 @@ xmain1 starved1 VSS VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2
 xhead_pass h1 PASS starved1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhead_disable h2 DISABLE h1 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpull_up1 N1 OSC h2 VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpull_down1 N1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xstop_pass N1 PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstop_disable N1 DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpull_down1 N1 OSC VSS VIN sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xstop_pass N1 PASS VSS VIN sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstop_disable N1 DISABLE VSS VIN sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire1 N1 VSS 1f
 
 * stages 2 to 15
-xstage2 N1 N2 VBOOST BIASP VSS ring_stage
-xstage3 N2 N3 VBOOST BIASP VSS ring_stage
-xstage4 N3 N4 VBOOST BIASP VSS ring_stage
-xstage5 N4 N5 VBOOST BIASP VSS ring_stage
-xstage6 N5 N6 VBOOST BIASP VSS ring_stage
-xstage7 N6 N7 VBOOST BIASP VSS ring_stage
-xstage8 N7 N8 VBOOST BIASP VSS ring_stage
-xstage9 N8 N9 VBOOST BIASP VSS ring_stage
-xstage10 N9 N10 VBOOST BIASP VSS ring_stage
-xstage11 N10 N11 VBOOST BIASP VSS ring_stage
-xstage12 N11 N12 VBOOST BIASP VSS ring_stage
-xstage13 N12 N13 VBOOST BIASP VSS ring_stage
-xstage14 N13 N14 VBOOST BIASP VSS ring_stage
-xstage15 N14 OSC VBOOST BIASP VSS ring_stage
+xstage2 N1 N2 VIN VBOOST BIASP VSS ring_stage
+xstage3 N2 N3 VIN VBOOST BIASP VSS ring_stage
+xstage4 N3 N4 VIN VBOOST BIASP VSS ring_stage
+xstage5 N4 N5 VIN VBOOST BIASP VSS ring_stage
+xstage6 N5 N6 VIN VBOOST BIASP VSS ring_stage
+xstage7 N6 N7 VIN VBOOST BIASP VSS ring_stage
+xstage8 N7 N8 VIN VBOOST BIASP VSS ring_stage
+xstage9 N8 N9 VIN VBOOST BIASP VSS ring_stage
+xstage10 N9 N10 VIN VBOOST BIASP VSS ring_stage
+xstage11 N10 N11 VIN VBOOST BIASP VSS ring_stage
+xstage12 N11 N12 VIN VBOOST BIASP VSS ring_stage
+xstage13 N12 N13 VIN VBOOST BIASP VSS ring_stage
+xstage14 N13 N14 VIN VBOOST BIASP VSS ring_stage
+xstage15 N14 OSC VIN VBOOST BIASP VSS ring_stage
 
 * PASS keeper, off once PASS is high
 * Until VSTART is near 0.4 V the core cannot drive PASS. The keeper is gated by PASS inverted on
@@ -117,6 +121,9 @@ cwire_boosted boosted VSS 1f
 cwire_boosted_low boosted_low VSS 1f
 
 * VBOOST reservoir
+* The predrivers take about 0.4 pC from VBOOST at each edge: 3.2 pF keeps the dip near 40 mV.
+* 10 pF slowed the bootstrap at ss, 0 C past 2 ms, as the doubler fills it a few fC a cycle on
+* VIN alone.
 xreservoir VBOOST VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cwire_boost VBOOST VSS 10f
 cwire_doubled doubled VSS 3f
@@ -125,5 +132,6 @@ cwire_doubled doubled VSS 3f
 * The VIN well carries the kit's diode; the VBOOST well only its estimated capacitance (see the
 * doubler stage).
 xdwell_in VSS VIN sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
+xdeep_ring VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=80
 cwell_boost VBOOST VSS 10f
 .ends ring
