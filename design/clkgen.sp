@@ -46,9 +46,11 @@ xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2
 cwire_xa XA VSS 2f
 
 * cross-coupled pull-downs
-* Each rising branch pulls the other down, so XA and XB switch together.
-xcross_a XA XB VSS VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcross_b XB XA VSS VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each rising branch pulls the other down, so XA and XB switch together. No body bias here: with
+* it, at ss, 0 C on VIN alone they held XA, and Y through the pass gate, at 0.05 V against the
+* buffer's long pMOS, and the clocks stopped.
+xcross_a XA XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_b XB XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * predrivers, nMOS bodies on VIN
 * Each drives 0.85 pF of final gates from VBOOST. The nMOS, with forward body bias, is about
