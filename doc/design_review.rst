@@ -161,7 +161,9 @@ The plan changed where the first cut could not hold. No limit was eased.
        0.058 V/ms against 0.2 and the 8 ms row could not hold.
      - blocks pump_charges
      - VBOOST from a doubler of its own for the ring and the clock pre-drivers; the ring's
-       current mirrored from a pfet_01v8 reference with VSG = VIN; the CK pull-up sized for ss.
+       current is a small start current mirrored from an lvt nMOS with VGS = VIN plus an lvt
+       starver with VSG = VBOOST, so the ring speeds up only as the drivers get stronger;
+       forward body bias on the drivers' nMOS; the CK pull-up sized for ss.
      - startup rows at ss (osc_starts, pump_charges, own rows on the clock's edges, VBOOST and the
        ring on VIN alone).
    * - R15
@@ -200,8 +202,8 @@ The plan changed where the first cut could not hold. No limit was eased.
      - No well junctions: the pump's isolated p-wells, its deep n-well and every n-well had no
        diode to the substrate.
      - risks the 70 C rows
-     - Kit junction diodes (pw2dn, ps2dn, and the n-well to substrate diode, which the kit's
-       combined models name pd2nw) on the VIN-tied wells of the ring and clkgen. Not yet on the
+     - Junction areas on every device, and the kit's deep n-well diode (ps2dn) where the
+       drivers' body-biased p-wells sit on VIN. Not yet on the
        pump and on wells that float while VIN is 0 V in the benches' reference sweep: the kit
        diode's series resistance stopped that sweep (see the failure notes). The drawn core
        carries no diode instance: its wells are in its layout, and the capacitance-only
@@ -259,8 +261,10 @@ Review of the changed plan
      - A VIN-gated lvt nMOS starver rises 9 to 20x from 0.30 to 0.40 V, so D2 would fire
        220 to 310 mV late at 0.40 V.
      - risks node_max
-     - Starving current from a pfet_01v8 with VSG = VIN, which rises 4 to 6x.
-     - node_max rows at 0 and 70 C, every corner.
+     - Not the plan's pfet_01v8 at VSG = VIN: as a VBOOST - VIN starver it ran the ring at
+       7 MHz at ff, 70 C. An lvt starver of L 20 um at VSG = VBOOST, in moderate inversion,
+       spreads about 2.4x from tt to ff.
+     - node_max rows at 0 and 70 C, every corner; clock_edge at every corner.
    * - R28
      - Stopped, the pump's last lvt output pMOS passes about 0.3 uA from VSTART back towards
        VIN at ff, 70 C.

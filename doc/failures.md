@@ -185,8 +185,51 @@ both its switches half on. Fix: stopped, CK is held low and CKB high.
 
 **Faster ring variants failed.** Forward body bias on the ring nMOS raised f(tt) by a third but cut
 the clock swing at ff, 70 C, 0.30 V to 0.17 V; four-times-wider stages and gate-tied bodies gave
-no gain, because the L 0.35 lvt nMOS sets the ratio of current to gate capacitance. Open: the
-ring runs at about 36 kHz at tt and 2.3 kHz at ss, 0 C.
+no gain, because the L 0.35 lvt nMOS sets the ratio of current to gate capacitance. The ring
+ran at about 36 kHz at tt and 2.3 kHz at ss, 0 C on VIN; the VBOOST ring below replaced it.
+
+**VBOOST sagged below VIN and stalled the ring.** A plain cross-coupled selector goes weak while
+the doubler's output passes VIN; at tt VBOOST fell to 0.21 V and the ring stopped. Fix: both
+selector switches are driven from a sense node that rises once the doubler is about 0.15 V above
+VIN.
+
+**A doubler clocked from the pump's CK and CKB did not start.** On VIN alone every nMOS pull-down
+has VGS = VIN, and the pump's load held the clocks back. Fix: the doubler has small drivers of
+its own.
+
+**VBOOST stalled near 0.35 V with a VIN-referenced ring current.** With the ring's current
+mirrored from a pfet_01v8 at VSG = VIN, the ring ran fastest at the start, while the drivers'
+nMOS had only VIN on their gates (0.21 nA/um at ss, 0 C, against 15 for an lvt pMOS), so the
+doubler's edges never completed. Fix: a small start current from an lvt nMOS with VGS = VIN,
+plus a main starver whose current rises with VBOOST.
+
+**A VBOOST - VIN starver ran the ring at 7 MHz at ff, 70 C.** In weak inversion it spread 11x
+from tt to ff, and about 20 pF per clock phase behind 1 kOhm cannot give 5% edges at that speed.
+Fix: an lvt starver with its gate at VSS (VSG = VBOOST) and L 20 um, in moderate inversion, which
+spreads about 2.4x from tt to ff. This departs from the plan's pfet_01v8 with VSG near VIN.
+
+**VBOOST dipped 60 to 100 mV at every clock edge.** The pre-drivers take about 0.4 pC from
+VBOOST per edge; with 1 pF of reservoir the CKB pull-down slowed tenfold. Fix: 3.2 pF of
+reservoir and 7.2 pF a side in the doubler. A 10 pF reservoir stalled the bootstrap at ss.
+
+**Skewed phases threw spikes onto the clocks.** A single buffer on the ring's slow starved edge,
+and final devices that turn on at different gate swings, made CK lead CKB, and the pump coupled
+30 to 50 mV spikes onto both. Fix: two squaring inverters, and pre-driver nMOS about half as
+strong as their pMOS.
+
+**At ff, 70 C on VIN alone the ring and the clock chain stalled mid-rail.** An lvt pMOS at
+VSG = 0 passes 74 nA/um there against about 8 nA/um for an lvt nMOS at VGS 0.27 V. Fix: forward
+body bias (p-well on VIN in a deep n-well on VIN) on the ring's pull-downs, the chain, the
+pre-drivers and the final pull-downs, with the junction areas and the deep n-well diode in the
+netlist because those junctions then conduct forward by up to VIN; long pMOS in the chain.
+
+**Body-biased cross-coupled pull-downs stopped the clocks at ss.** They held the chain's node at
+0.05 V against the buffer's long pMOS. Fix: no body bias on those two devices.
+
+**The kit's well diodes stopped the benches' reference sweep.** The combined models' pw2dn, ps2dn
+and pd2nw carry a series resistance scaled by area; on VBOOST, which floats while VIN is 0 V
+during the static-D1 sweep, the sweep failed with a time step too small. Workaround: kit diodes
+only on wells tied to VIN; VBOOST's wells carry estimated capacitors. Open for the pump's wells.
 
 ## Pump
 
