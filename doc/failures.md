@@ -157,6 +157,11 @@ unsets ngbehavior after the kit's start-up file; no device here uses nf.
 reference core, every point solved the ring as well. Fix: VIN is held at 0 V for the sweep and
 raised by alterparam before the transient.
 
+**Crossing runs of one bench emptied each other's folder.** Two runs of the same bench at
+different crossing corners, started together, shared signoff's default output folder, which
+each run empties first, so seven of the 36 runs came back with no figures. Fix: each crossing
+run has its own folder (`--out build/crossings/CORNER_BENCH`), and those seven were run again.
+
 ## Core logic
 
 **PASS undriven at power-up, switch half on.** During a cold start, with VSTART under 0.5 V, PASS
