@@ -78,8 +78,9 @@ XMsw4 VOUT gate VSTART well sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=
 * turn-off charge cancel
 * Half the switch's width, gated by PASS, which falls as the switch's gate rises: its channel and
 * overlap charge take back most of what the switch throws onto VOUT at turn-off (0.18 V of kick
-* at ff, 70 C without it, 0.04 V with it). Its well is its own, on VOUT, so PASS's rise does not
-* couple into the switch's well.
+* at ff, 70 C without it, 0.04 V with it, on a core bench with VSTART falling at 10 V/ms). In the
+* whole IP at ff, VOUT still rises 0.3 to 0.7 V at PASS's fall: open. Its well is its own, on
+* VOUT, so PASS's rise does not couple into the switch's well.
 XMcancel VOUT PASS VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * switch well to the higher of VSTART and VOUT
@@ -90,6 +91,4 @@ XMcancel VOUT PASS VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd
 XMwell1 well VOUT VSTART well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMwell2 well VSTART wellcut well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMwellcut wellcut gate VOUT well sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-
 .ends
