@@ -173,6 +173,22 @@ could not pull up. Fix: logic pMOS at L 0.18.
 into the high-impedance net held it at 0.19 V, where the ring's first-stage NOR conducts. Fix: a
 weak lvt pull-down in the ring, gated by VIN.
 
+**Early PASS in the typical cold start.** The cold start at tt passed on at 0.39 ms with VSTART
+at 0.72 V, the low range's D2, although RANGE was tied to VIN (extracted core). A probe of the
+core's nodes showed two nodes pulled up by pA lagging a VSTART that rose at about 2 V/ms: D2's
+comparator node y rode at 0.3 of VSTART, so the first inverter read it low and D2 fired with VX
+still at 0.02 V; and the DISABLE reader's disb rode at 0.47 of VSTART, so the reset mask stayed
+open and D1's reset could not hold the latch. Fix: a pMOS on each node, gate on VSTART and well
+on the node, accumulated whenever the node lies below VSTART: about 17 fF on each detector's y
+(it rides near 0.6 of VSTART) and 70 fF on disb (about 0.7). The cold start now passes on at
+0.98 ms with VSTART above the static D1 (signoff sim coldstart --corner tt, extracted core). Cost:
+the comparator must also sink the coupling current, so D2's lag in the typical high-range
+pass-on rose from 0.20 to 0.34 V, and the highest node at 0.40 V from 2.09 to 2.16 V (twice the
+coupling on y gave 0.42 V of lag). The same coupling on the range reader's rb, which lags in the
+low range the same way and then reads the high range, was tried and not kept: its .dc sweep at
+tt, 0 C found a one-point alternate solution on the way down (D1 read 0.66 V falling against
+0.59 V rising). No bench runs a low-range cold start, so that lag is not shown by a row.
+
 ## Oscillator and clocks
 
 **Clock generator stuck at tt.** Cross-coupled keepers with lvt pMOS each passed about 140 nA at
