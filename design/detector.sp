@@ -54,15 +54,6 @@ Xbypass c2 RH VSENSE VSENSE detector_unit
 XMcompare y VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xreference y VSENSE VSENSE VSENSE detector_unit
 
-* y follows a rising VSENSE
-* One unit's pA cannot lift y's 10 to 15 fF as fast as the pump lifts VSENSE (2 V/ms at tt in a
-* cold start), so y sat near 0.3 VSENSE, the first inverter read it low and D2 fired at 0.73 V
-* in the high range. This pMOS, gate on VSENSE and well on y, is accumulated whenever y lies
-* below VSENSE and couples about 17 fF of y to it, so y rides near 0.6 of a rising VSENSE. The
-* comparator must also sink this coupling's current, which adds to D2's lag on a ramp (0.20 to
-* 0.34 V at tt, 0.30 V in the high-range pass-on); twice the coupling gave 0.42 V.
-XMfollow y VSENSE y y sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * first inverter, starved
 XMp1 a y p1 VSENSE sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMp1s p1 VSS VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

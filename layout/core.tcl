@@ -238,7 +238,6 @@ foreach d {d1 d2} {
     # comparator reference beside its buffers, which keeps the slow node y short
     lappend chains \
         [concat $unit [list [list $d.y VSTART] VSTART VSTART]] \
-        [list pfet_01v8 1 2 [list $d.y $d.y] VSTART $d.y] \
         [list pfet_01v8 0.42 1 [list $d.a $d.p1] $d.y VSTART] \
         [list pfet_01v8 0.42 2 [list $d.p1 VSTART] VSS VSTART] \
         [list pfet_01v8 0.42 0.18 [list ${d}b VSTART] $d.a VSTART] \
