@@ -56,6 +56,39 @@ def test_crossings_keep_their_direction():
     assert measure.crossings(x, y, -1) == approx([1.75])
 
 
+# clock state levels
+
+def test_state_levels_are_the_plateaus():
+    time = np.array([0, 1.8, 2.2, 3.8, 4.2, 5.8, 6.2, 8.0]) * 1e-6
+    signal = np.array([0, 0, 0.3, 0.3, 0, 0, 0.3, 0.3])
+    assert measure.state_levels(time, signal) == approx((0.0, 0.3))
+
+
+def test_state_levels_ignore_a_short_kick_past_a_rail():
+    time = np.array([0, 1.8, 2.2, 3.8, 4.2, 4.25, 4.3, 4.35, 5.8, 6.2, 8.0]) * 1e-6
+    signal = np.array([0, 0, 0.3, 0.3, 0, -0.05, -0.05, 0, 0, 0.3, 0.3])
+    low, high = measure.state_levels(time, signal)
+    assert (low, high) == approx((0.0, 0.3))
+    # the fall from 0.3 V to 0 V takes 0.4 us, so 10 to 90% is 0.32 us; a 10% level taken from
+    # the -0.05 V dip would be reached only inside the kick
+    falls = measure.edge_times(time, signal, low, high)
+    assert falls == approx([0.32e-6, 0.32e-6, 0.32e-6])
+
+
+def test_state_levels_unequal_plateaus_in_both_orders():
+    time = np.array([0, 1.0, 1.2, 5.0, 5.2, 6.0]) * 1e-6
+    high_long = np.array([0.01, 0.01, 0.29, 0.29, 0.01, 0.01])
+    low_long = 0.3 - high_long
+    assert measure.state_levels(time, high_long) == approx((0.01, 0.29))
+    assert measure.state_levels(time, low_long) == approx((0.01, 0.29))
+
+
+def test_state_levels_of_a_flat_signal_fail():
+    time = np.linspace(0, 1e-6, 5)
+    with pytest.raises(measure.MeasureError, match="one side"):
+        measure.state_levels(time, np.full(5, 0.3))
+
+
 # known answers
 
 def test_detect(capsys):
@@ -174,7 +207,7 @@ FAILURES = [
     ("startup", "startup/no_oscillation", "fewer than 3"),
     ("startup", "startup/current_sign", "iin averages to zero or less"),
     ("startup", "startup/no_level", "no level t_step"),
-    ("startup", "startup/flat_clock", "ckb has 0 complete edges"),
+    ("startup", "startup/flat_clock", "ckb has no samples on one side of its mid-range"),
     ("passon", "passon/no_load", "before VOUT reaches 90% of VSTART"),
     ("passon", "passon/already_high", "PASS is already high"),
     ("passon", "passon/garbled_level", "line 2 is not 'name value'"),

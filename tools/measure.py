@@ -229,6 +229,26 @@ def detect(directory):
     return figures
 
 
+def weighted_median(values, weight):
+    """Median of values, each weighted."""
+    order = np.argsort(values)
+    cumulative = np.cumsum(weight[order])
+    return values[order][np.searchsorted(cumulative, cumulative[-1] / 2)]
+
+
+def state_levels(time, signal, name="the signal"):
+    """Low and high state levels of a two-level signal: the medians of the samples below and above
+    its mid-range, each sample weighted by the time it holds (half of its two intervals), so that
+    a short kick past a rail does not move them."""
+    step = np.diff(time)
+    weight = np.concatenate(([step[0]], step[:-1] + step[1:], [step[-1]])) / 2
+    middle = (signal.min() + signal.max()) / 2
+    below, above = signal < middle, signal >= middle
+    if not below.any() or not above.any():
+        raise MeasureError(f"{name} has no samples on one side of its mid-range")
+    return weighted_median(signal[below], weight[below]), weighted_median(signal[above], weight[above])
+
+
 def edge_times(time, signal, low, high):
     """10 to 90% times of every complete rising and falling edge of signal between low and high."""
     ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)
@@ -268,11 +288,13 @@ def startup(directory):
     last = (time >= rises[0]) & (time <= rises[-1])
     swings = [np.ptp(table[clock][last]) for clock in ("ck", "ckb")]
 
-    # worst 10 to 90% clock edge over the last periods
+    # worst 10 to 90% clock edge over the last periods, between the settled levels: the pump
+    # kicks a held phase 15 to 50 mV past its rail on some cycles, and a fall that settles at the
+    # rail would never reach a 10% level taken from such a dip
     worst = 0.0
     for clock in ("ck", "ckb"):
         signal = table[clock][last]
-        edges = edge_times(time[last], signal, signal.min(), signal.max())
+        edges = edge_times(time[last], signal, *state_levels(time[last], signal, clock))
         if len(edges) < 2:
             raise MeasureError(f"{clock} has {len(edges)} complete edges over the last periods, fewer than 2")
         worst = max(worst, edges.max())
