@@ -52,13 +52,18 @@ reset
 save all
 stop when v(pass) > 0.3
 tran 0.1u 1.1m
+* The load fixture's sink is chosen so that VSTART sags to a restart within 100 us of pass-on;
+* the sag window is three times that, and a restart later than it reads as none.
 let tnow = time[length(time)-1]
 if tnow < 1.09m
+  let tsag = tnow + 300u
   delete all
   stop when v(pass) < 0.1
+  stop when time > $&tsag
   resume
   let tnow = time[length(time)-1]
-  if tnow < 1.09m
+  let pass_last = v(pass)[length(time)-1]
+  if pass_last < 0.1
     meas tran period1 when v(xip.osc)=$&vhalf rise=2
     meas tran period2 when v(xip.osc)=$&vhalf rise=4
     let tend = tnow + 1.5*(period2 - period1) + 20u
