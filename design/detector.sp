@@ -1,30 +1,39 @@
 * lizard-start detectors D1 and D2
 
-* unit pMOS
-* Every stacked and off device is this one unit, so the kit's width and length binning gives
-* them one threshold and the trip rests on the count ratio alone. At L 0.18 the off current
-* changes little with VDS, so the off-devices act as a current source; at L 0.15 DIBL turned
-* them into a divider. W 0.55 leaks about twice a W 1 unit's current on half its capacitance,
-* which sets how fast VX follows a rising VSTART (tables/gmid/pfet_01v8_w0.55_l0.18.csv).
+* off unit
+* The off banks are counts of this unit, so D2's ratio to D1 is a count ratio. Of the short
+* units its leakage rises least with temperature, which the shares rely on.
 .subckt detector_unit D G S B
 XM D G S B sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.16 as=0.16 pd=1.68 ps=1.68
 .ends
 
-* composite diode
-* Eight units in series act as one device of eight times the length with the unit's threshold.
-.subckt detector_composite TOP BOT G
-X1 n1 G TOP TOP detector_unit
-X2 n2 G n1 TOP detector_unit
-X3 n3 G n2 TOP detector_unit
-X4 n4 G n3 TOP detector_unit
-X5 n5 G n4 TOP detector_unit
-X6 n6 G n5 TOP detector_unit
-X7 n7 G n6 TOP detector_unit
-X8 BOT G n7 TOP detector_unit
+* share unit
+* An hvt device of L 1 carrying the off unit's current holds about 0.5 V, with a slope factor
+* of 1.31 at every corner. Its leakage rises with temperature faster than the off unit's, which
+* cancels most of kT/q: 0.50 V at ss, 0 C to 0.57 V at ff, 70 C, a ratio of 1.15, where a
+* share of off units spreads 1.42 (tables/gmid/summary.csv). Both flavours are in the drawn core.
+.subckt detector_share_unit D G S B
+XM D G S B sky130_fd_pr__pfet_01v8_hvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* off-device bank
-* Four separate fingers with gate, source and well on VX; each finger draws its own mismatch.
+* diode share of twelve units
+.subckt detector_share TOP BOT
+X1 BOT BOT TOP TOP detector_share_unit
+X2 BOT BOT TOP TOP detector_share_unit
+X3 BOT BOT TOP TOP detector_share_unit
+X4 BOT BOT TOP TOP detector_share_unit
+X5 BOT BOT TOP TOP detector_share_unit
+X6 BOT BOT TOP TOP detector_share_unit
+X7 BOT BOT TOP TOP detector_share_unit
+X8 BOT BOT TOP TOP detector_share_unit
+X9 BOT BOT TOP TOP detector_share_unit
+X10 BOT BOT TOP TOP detector_share_unit
+X11 BOT BOT TOP TOP detector_share_unit
+X12 BOT BOT TOP TOP detector_share_unit
+.ends
+
+* off bank of four units
+* Gate, source and well on VX; each unit draws its own mismatch.
 .subckt detector_bank VX VSS
 X1 VSS VX VX VX detector_unit
 X2 VSS VX VX VX detector_unit
@@ -32,27 +41,52 @@ X3 VSS VX VX VX detector_unit
 X4 VSS VX VX VX detector_unit
 .ends
 
-* stack of five composites
-* The high range uses all five. The low range shorts the top two with a unit switch whose gate
-* is RH (at VSENSE in the high range, so it is off and leaks one unit's current against the
-* 20 to 32 units of the off-devices).
-.subckt detector_stack VSENSE VX RH VSS
-X1 VSENSE c1 c1 detector_composite
-X2 c1 c2 c2 detector_composite
-X3 c2 c3 c3 detector_composite
-X4 c3 c4 c4 detector_composite
-X5 c4 VX VSS detector_composite
-Xbypass c2 RH VSENSE VSENSE detector_unit
+* stack of two shares
+* The low range shorts the top share with a unit whose gate is RH, at VSENSE in the high range,
+* where it leaks about a sixteenth of D1's bank current.
+.subckt detector_stack VSENSE VX RH
+X1 VSENSE c1 detector_share
+X2 c1 VX detector_share
+Xbypass c1 RH VSENSE VSENSE detector_unit
 .ends
 
-* comparator and output buffer
-* The nMOS on VX is compared with one unit of pMOS leakage, so OUT rises once VX reaches about
-* 0.1 V; a low threshold keeps the charge that VX must gather small. At VX = 0 the nMOS leaks
-* less than the unit at every corner, so OUT stays low from VSENSE = 0.2 V up. The first inverter
-* sees a slow input, so long series devices limit its shoot-through.
+* comparator on VX and output buffer
+* Four VX nMOS are weighed against sixteen of their own kind at VGS 0, so they read VX high at
+* n kT/q ln 4 at every corner; the first cut's threshold, set against pMOS leakage, moved by
+* about 0.15 V from ss, 0 C to ff, 70 C. Four-unit mirror sides and W 1 comparator devices took
+* the gap's sigma at tt from 23 to 15 mV against two-unit sides and W 0.42.
 .subckt detector_output VSENSE VX OUT OUTB VSS
-XMcompare y VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xreference y VSENSE VSENSE VSENSE detector_unit
+* leakage reference
+XMref1 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref2 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref3 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref4 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref5 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref6 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref7 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref8 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref9 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref10 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref11 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref12 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref13 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref14 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref15 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref16 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror onto y
+* At L 1 the mirror needed VSG 0.43 V and starved at low VSENSE; short units need tens of mV.
+XMmirror1 r r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmirror2 r r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmirror3 r r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmirror4 r r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload1 y r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload2 y r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload3 y r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload4 y r VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcompare1 y VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcompare2 y VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcompare3 y VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcompare4 y VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first inverter, starved
 XMp1 a y p1 VSENSE sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,24 +99,22 @@ XMp2 OUTB a VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 
 XMn2 OUTB a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMp3 OUT OUTB VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn3 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 .ends
 
-* D1: 20 off fingers
+* D1: 16 off units
 .subckt detector_d1 VSENSE RH OUT OUTB VSS
-Xstack VSENSE vx RH VSS detector_stack
+Xstack VSENSE vx RH detector_stack
 Xbank1 vx VSS detector_bank
 Xbank2 vx VSS detector_bank
 Xbank3 vx VSS detector_bank
 Xbank4 vx VSS detector_bank
-Xbank5 vx VSS detector_bank
 Xout VSENSE vx OUT OUTB VSS detector_output
 .ends
 
-* D2: 32 off fingers
-* The larger off/on ratio puts D2 about 90 mV above D1 in the high range and 55 mV in the low.
+* D2: 56 off units
+* The 3.5 times larger bank puts D2 75 to 110 mV above D1 in the high range, 40 to 55 mV in the low.
 .subckt detector_d2 VSENSE RH OUT OUTB VSS
-Xstack VSENSE vx RH VSS detector_stack
+Xstack VSENSE vx RH detector_stack
 Xbank1 vx VSS detector_bank
 Xbank2 vx VSS detector_bank
 Xbank3 vx VSS detector_bank
@@ -91,5 +123,11 @@ Xbank5 vx VSS detector_bank
 Xbank6 vx VSS detector_bank
 Xbank7 vx VSS detector_bank
 Xbank8 vx VSS detector_bank
+Xbank9 vx VSS detector_bank
+Xbank10 vx VSS detector_bank
+Xbank11 vx VSS detector_bank
+Xbank12 vx VSS detector_bank
+Xbank13 vx VSS detector_bank
+Xbank14 vx VSS detector_bank
 Xout VSENSE vx OUT OUTB VSS detector_output
 .ends

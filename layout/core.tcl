@@ -184,44 +184,41 @@ proc row_nets {chains} {
 }
 
 # detector array
-# A slot is one n-well holding a row of units with a dummy at each end, wired through its nodes
-# left to right. Composite K of detector D is split into halves a and b; a bank slot holds four
-# off units; the bypass unit shorts the top two composites in the low range. The stack halves
-# lie in two mirrored rows and the banks in one symmetric row, so D1's and D2's centroids both
-# fall on the array's centre.
+# A slot is one n-well holding a row of devices with a dummy at each end, wired through its nodes
+# left to right. Share K of detector D is split into halves a and b of six hvt units in
+# parallel; a bank slot holds four off units; the bypass unit shorts the top share in the low
+# range. Each share row is ABBA in D1 and D2, and the bank row is symmetric, so D1's and D2's
+# centroids both fall on the array's centre.
 set unit {pfet_01v8 0.55 0.18}
-set stack_upper {d1.1a d2.1a d2.1b d1.1b d1.2a d2.2a d2.2b d1.2b d1.3a d2.3a d1.bypass}
-set stack_lower {d2.bypass d2.3b d1.3b d1.4a d2.4a d2.4b d1.4b d1.5a d2.5a d2.5b d1.5b}
-set banks {d2.bank d1.bank d2.bank d2.bank d1.bank d2.bank d1.bank d2.bank d1.bank d2.bank d2.bank d1.bank d2.bank}
+set share_unit {pfet_01v8_hvt 1 1}
+set stack_upper {d1.1a d2.1a d2.1b d1.1b d1.bypass}
+set stack_lower {d2.bypass d2.2a d1.2a d1.2b d2.2b}
+set banks {d2.bank d2.bank d1.bank d2.bank d2.bank d2.bank d1.bank d2.bank d2.bank d2.bank d2.bank d1.bank d2.bank d2.bank d2.bank d1.bank d2.bank d2.bank}
 
-# slot name to its well, gate and nodes ("-" for a node with no wire)
+# slot name to its device, well, gate and nodes
 proc slot {name} {
     lassign [split $name .] d part
     if {$part eq "bank"} {
-        return [list $d.vx $d.vx [list $d.vx VSS $d.vx VSS $d.vx]]
+        return [list $::unit $d.vx $d.vx [list $d.vx VSS $d.vx VSS $d.vx]]
     }
     if {$part eq "bypass"} {
-        return [list VSTART rh [list $d.c2 VSTART]]
+        return [list $::unit VSTART rh [list $d.c1 VSTART]]
     }
     set k [string index $part 0]
-    set top [expr {$k == 1 ? "VSTART" : "$d.c[expr {$k - 1}]"}]
-    set bottom [expr {$k < 5 ? "$d.c$k" : "$d.vx"}]
-    set gate [expr {$k < 5 ? $bottom : "VSS"}]
-    if {[string index $part 1] eq "a"} {
-        return [list $top $gate [list $top - - - $d.m$k]]
-    }
-    return [list $top $gate [list $d.m$k - - - $bottom]]
+    set top [expr {$k == 1 ? "VSTART" : "$d.c1"}]
+    set bottom [expr {$k == 1 ? "$d.c1" : "$d.vx"}]
+    return [list $::share_unit $top $bottom [list $top $bottom $top $bottom $top $bottom $top]]
 }
 
-# Add a dummy unit at each end of a slot, its gate on its own node, so that LVS drops it as
+# Add a dummy device at each end of a slot, its gate on its own node, so that LVS drops it as
 # shorted. A lone unit gets none, because the dummies' gate contacts would crowd its own.
 proc slot_chain {name} {
-    lassign [slot $name] well gate nodes
-    if {[llength $nodes] == 2} { return [concat $::unit [list $nodes $gate $well]] }
+    lassign [slot $name] device well gate nodes
+    if {[llength $nodes] == 2} { return [concat $device [list $nodes $gate $well]] }
     set first [lindex $nodes 0]
     set last [lindex $nodes end]
     set gates [concat [list $first] [lrepeat [expr {[llength $nodes] - 1}] $gate] [list $last]]
-    return [concat $::unit [list [concat [list $first] $nodes [list $last]] $gates $well]]
+    return [concat $device [list [concat [list $first] $nodes [list $last]] $gates $well]]
 }
 
 # rows, top to bottom: {gap chains}; a chain is {type w l nodes gate well}
@@ -235,9 +232,9 @@ foreach names [list $stack_upper $stack_lower $banks] {
 # VSTART row: loose units, detector outputs, range and DISABLE readers, latch, drivers, hold
 set chains {}
 foreach d {d1 d2} {
-    # comparator reference beside its buffers, which keeps the slow node y short
+    # mirror and load in common centroid beside the buffers, which keeps the slow node y short
     lappend chains \
-        [concat $unit [list [list $d.y VSTART] VSTART VSTART]] \
+        [list pfet_01v8 2 0.18 [list $d.r VSTART $d.y VSTART $d.r VSTART $d.y VSTART $d.r] $d.r VSTART] \
         [list pfet_01v8 0.42 1 [list $d.a $d.p1] $d.y VSTART] \
         [list pfet_01v8 0.42 2 [list $d.p1 VSTART] VSS VSTART] \
         [list pfet_01v8 0.42 0.18 [list ${d}b VSTART] $d.a VSTART] \
@@ -259,9 +256,11 @@ lappend rows [list 1.4 $chains]
 # nMOS row
 set chains {}
 foreach d {d1 d2} {
-    # comparator and buffers
+    # comparator between the two halves of its leakage reference, each short enough for its tap
     lappend chains \
-        [list nfet_01v8 0.42 0.15 [list $d.y VSS] $d.vx] \
+        [list nfet_01v8 1 1 [list $d.r VSS $d.r VSS $d.r VSS $d.r VSS $d.r] VSS] \
+        [list nfet_01v8 1 1 [list $d.y VSS $d.y VSS $d.y] $d.vx] \
+        [list nfet_01v8 1 1 [list $d.r VSS $d.r VSS $d.r VSS $d.r VSS $d.r] VSS] \
         [list nfet_01v8 0.42 1 [list $d.a $d.n1] $d.y] \
         [list nfet_01v8 0.42 2 [list $d.n1 VSS] VSTART] \
         [list nfet_01v8 0.42 0.5 [list ${d}b VSS] $d.a] \
