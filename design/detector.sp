@@ -10,8 +10,8 @@ XM D G S B sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.16 as=0.16 pd=1.68 ps=1.68
 * share unit
 * An hvt device of L 1 carrying the off unit's current holds about 0.5 V, with a slope factor
 * of 1.31 at every corner. Its leakage rises with temperature faster than the off unit's, which
-* cancels most of kT/q: 0.50 V at ss, 0 C to 0.57 V at ff, 70 C, a ratio of 1.15, where a
-* share of off units spreads 1.42 (tables/gmid/summary.csv). Both flavours are in the drawn core.
+* cancels most of kT/q: 0.50 V at ss, 0 C to 0.57 V at ff, 70 C, a ratio of 1.15, where the
+* first cut's stack of short units spread 1.55 (tables/gmid/summary.csv).
 .subckt detector_share_unit D G S B
 XM D G S B sky130_fd_pr__pfet_01v8_hvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
@@ -52,9 +52,9 @@ Xbypass c1 RH VSENSE VSENSE detector_unit
 
 * comparator on VX and output buffer
 * Four VX nMOS are weighed against sixteen of their own kind at VGS 0, so they read VX high at
-* n kT/q ln 4 at every corner; the first cut's threshold, set against pMOS leakage, moved by
-* about 0.15 V from ss, 0 C to ff, 70 C. Four-unit mirror sides and W 1 comparator devices took
-* the gap's sigma at tt from 23 to 15 mV against two-unit sides and W 0.42.
+* n kT/q ln 4 at every corner; against pMOS leakage the threshold would move about 0.15 V from
+* ss, 0 C to ff, 70 C. Four-unit mirror sides and W 1 comparator devices took the gap's sigma at
+* tt from 23 to 15 mV against two-unit sides and W 0.42.
 .subckt detector_output VSENSE VX OUT OUTB VSS
 * leakage reference
 XMref1 r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
