@@ -28,21 +28,22 @@ the same way. Rows named here are rows of ``signoff/lizard_start.toml`` and its 
      - Cancelling the trip's temperature slope with two pMOS flavours moves the trip with
        process by far more than the window allows.
      - blocks D1 rows if chosen
-     - Not used. The range is set by the stack count (three or five composite devices).
+     - Not used. The range is set by the stack count (one or two diode shares).
      - d1_low, d1_high at every corner, 0 and 70 C.
    * - R3
      - The trip's temperature coefficient was taken as symmetric; from 27 C it is -9% at 0 C and
        +14% at 70 C, so the high range's centre at 70 C runs out of the window.
      - minor
-     - Centres chosen against the asymmetric slope. The simulated slope is steeper than kT/q
-       alone (detect_high at tt: 0.97 V at 0 C, 1.38 V at 70 C, schematic), so d1_high is still
-       missed at 70 C; it stays pending.
+     - Centres chosen against the asymmetric slope. The first cut's slope was steeper than kT/q
+       alone (detect_high at tt: 0.97 V at 0 C, 1.38 V at 70 C). The stack's diodes are now hvt
+       units whose voltage at the off bank's current hardly moves with temperature: 1.1075 V at
+       0 C and 1.2025 V at 70 C at tt, 1.0675 to 1.2975 V over every corner (extracted core).
      - d1_low, d1_high (the rows' temperature list).
    * - R4
      - D2 with the smaller off/on ratio trips below D1, so the reset-dominant latch never
        holds and pass-on chatters.
      - blocks D2 rows
-     - D2 has the larger ratio: 32 off fingers against D1's 20.
+     - D2 has the larger ratio: 56 off units against D1's 16.
      - d2_gap_low, d2_gap_high; passon_low, passon_high.
    * - R5
      - Under mismatch the D2 - D1 gap can fall below 30 mV or invert, and no row sampled it.
