@@ -19,7 +19,6 @@ xclkgen input vboost osc clock clock_bar doubler_clock doubler_clock_bar pass di
 * output held
 .param vhold=0.6
 .csparam clock_middle={vdd/2}
-.csparam clock_boosted={1.4*vdd}
 vstart output 0 {vhold}
 * pump running: hold low
 vhold hold 0 0
@@ -34,20 +33,50 @@ set num_threads=1
 save i(vstart) i(vinput) v(clock) i(vsupply)
 
 * clock period at this corner, from a first run with the clocks free
-* The run goes on until VBOOST has risen to 1.4 VIN and 0.2 ms more, so a slow corner is not cut
-* short and a fast one is not simulated for longer than it needs; the period is then taken over
-* the last five clock periods found, wherever they lie.
+* Every 50 us the run compares VBOOST's mean over the last ten clock periods with its mean over
+* the ten before, and stops once they differ by less than 5 mV, at most at 3 ms. A fixed level of
+* 1.4 VIN was never reached at ff, 70 C, 0.30 V, and that run went on to 4 ms, 20 minutes of the
+* CI; windows of fixed time read the ring's slow start on VIN alone at ss, 0 C as settled. The
+* rises are counted on the vectors first, so no measurement is asked for a rise not yet there.
 save v(vboost)
-stop when v(vboost) > $&clock_boosted
-tran 0.1u 4m 0 0.2u
-let t_boosted = time[length(time)-1]
-if t_boosted > 3.99m
-  echo "pump bench: VBOOST never reached 1.4 VIN"
+let window = 50u
+let t_check = window
+let vboost_last = 0
+let vboost_mean = 0
+let settled = 0
+stop when time > $&t_check
+tran 0.1u 3.05m 0 0.2u
+while settled = 0
+  let high = v(clock) gt $&clock_middle
+  let points = length(high)
+  let step_up = high[1,points-1] - high[0,points-2]
+  let up = step_up gt 0.5
+  let rises = floor(mean(up)*length(up) + 0.5)
+  if rises > 21.5
+    let rise_a = rises - 21
+    let rise_b = rises - 11
+    let rise_c = rises - 1
+    meas tran t_a when v(clock)=$&clock_middle rise=$&rise_a
+    meas tran t_b when v(clock)=$&clock_middle rise=$&rise_b
+    meas tran t_c when v(clock)=$&clock_middle rise=$&rise_c
+    meas tran vboost_last avg v(vboost) from=$&t_a to=$&t_b
+    meas tran vboost_mean avg v(vboost) from=$&t_b to=$&t_c
+    if abs(vboost_mean - vboost_last) < 5m
+      let settled = 1
+    end
+  end
+  if t_check > 2.99m
+    let settled = 1
+    echo "pump bench: VBOOST not settled by 3 ms"
+  end
+  if settled = 0
+    let t_check = t_check + window
+    delete all
+    stop when time > $&t_check
+    resume
+  end
 end
-let t_settled = t_boosted + 0.2m
-delete all
-stop when time > $&t_settled
-resume
+let t_settled = t_check
 meas tran t_last when v(clock)=$&clock_middle rise=LAST
 let cut = t_last - 1n
 meas tran t_first when v(clock)=$&clock_middle rise=LAST to=$&cut
@@ -73,7 +102,7 @@ set from = $&from
 set from_reverse = $&from_reverse
 set step = $&step
 set step_max = $&step_max
-echo "pump bench: period $period s, VBOOST risen at $&t_boosted s"
+echo "pump bench: period $period s, first run to $&t_settled s, VBOOST $&vboost_mean V over its last ten periods"
 
 * first hold point
 alterparam t_stop=$t_stop
