@@ -39,10 +39,13 @@ xsquare2 S1 S2 VBOOST VIN VSS boost_inverter wp=0.42 wn=2 lp=2
 xbuffer S2 Y VBOOST VIN VSS boost_inverter wp=1 wn=4 lp=1
 
 * split: inverter to XB, pass gate to XA
-* The pass gate stands in for the inverter's delay in the other branch.
-xsplit Y XB VBOOST VIN VSS boost_inverter wp=1 wn=4 lp=1
+* The pass gate stands in for the inverter's delay in the other branch. Both rising branches
+* must keep up with the falling one: with VBOOST near 0.47 V the finals' pull-downs act within
+* tens of ns, and at a W 1, L 1 pull-up on XB (and W 1, L 1 in the pass gate) one phase fell
+* 50 to 80 ns before the other rose, which kicked the held phase 50 mV below VSS through the pump.
+xsplit Y XB VBOOST VIN VSS boost_inverter wp=2 wn=4 lp=1
 xgate_n XA VBOOST Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_p XA VSS Y VBOOST sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_xa XA VSS 2f
 
 * cross-coupled pull-downs
@@ -62,12 +65,15 @@ xpre_b XB PB VBOOST VIN VSS boost_inverter wp=6 wn=12 lp=0.5
 * final drivers: CK from the inverter branch, so a stopped ring (OSC low) leaves CK low
 * The pump loads each phase with about 20 pF once its switches conduct (six stages of 3.1 pF,
 * in series through the switches with the other phase). At ss, 0 C the lvt pull-up has
-* 15 nA/um at VSG 0.3 V (tables/gmid/pfet_01v8_lvt_l0.35.csv); W 200 behind headers of 500 gives
-* about 1.5 uA, a 10 to 90% edge near 4 us. The pull-down, at VGS = VBOOST, has forward body
+* 15 nA/um at VSG 0.3 V (tables/gmid/pfet_01v8_lvt_l0.35.csv). In weak inversion the two headers
+* and the pull-up act as one device of W 1/(1/Wh + 1/Wh + 1/Wp): headers of 1000 before a W 160
+* pull-up give 123 um against 111 for 500 and 200, with a fifth less gate for the predrivers
+* to swing from VBOOST. The rising edge at ss, 0 C fell from 5.2 to 4.2% of the period. The
+* headers' gates are static. The pull-down, at VGS = VBOOST, has forward body
 * bias: without it a W 40 pull-down at VBOOST 0.45 V fell ten times slower than CK rose, and CKB
 * overshot VIN by 50 mV while CK rose.
-xdrive_ck PB CK VIN PASS DISABLE VSS clock_driver wheader=500 wpull_up=200 wpull_down=40
-xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=500 wpull_up=200 wpull_down=40
+xdrive_ck PB CK VIN PASS DISABLE VSS clock_driver wheader=1000 wpull_up=160 wpull_down=40
+xdrive_ckb PA CKB VIN VSS VSS VSS clock_driver wheader=1000 wpull_up=160 wpull_down=40
 
 * doubler clocks, copies of CK and CKB
 * While VBOOST equals VIN every nMOS pull-down has only VGS = VIN and the pump's clocks are slow.

@@ -22,13 +22,19 @@ cwire OUT VSS 1f
 .ends ring_stage
 
 * doubler stage, cross-coupled like the pump's
-* Its nMOS sit in a deep n-well with their p-well on VIN; the pMOS wells and the deep n-well
-* ring sit on VBOOST, never below VIN. Its load is the charge of the ring and of about 2 pF of
-* final-driver gates each cycle; at 7.2 pF a side it holds VBOOST near 0.47 V (2.45 pF gave
-* 0.35 V). The output pMOS are W 8 so the flying cap reaches the reservoir within an edge.
+* Each input nMOS sits in a p-well of its own, tied to its gate, the other flying node: while it
+* conducts, its body is VIN above its source, which gives 6.5x the current at tt and 9x at ss,
+* 0 C for VGS 0.3 V. With bodies on VIN the flying nodes came back only to 0.17 V of VIN's 0.30 V
+* at tt each cycle, and VBOOST held near 0.44 V. The body junctions then conduct forward by up to
+* VIN, in the simulation through the MOS junction areas. W 160: at ff, 70 C, 0.30 V the ring
+* runs near 800 kHz and W 80 still left the flying nodes 0.1 V short of VIN (VBOOST 0.395 V,
+* against 0.42 V at W 160). The pMOS wells and the deep n-well ring sit on VBOOST, never below
+* VIN. Its load is the charge of the ring and of about 2 pF of final-driver gates each cycle; at
+* 7.2 pF a side it holds VBOOST near 0.47 V at tt (2.45 pF gave 0.35 V). The output pMOS are W 8
+* so the flying cap reaches the reservoir within an edge.
 .subckt doubler_stage IN OUT CK CKB WELL VSS
-xinput_a flying_a flying_b IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinput_a flying_a flying_b IN flying_b sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xinput_b flying_b flying_a IN flying_a sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xoutput_a flying_a flying_b OUT WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoutput_b flying_b flying_a OUT WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -44,7 +50,8 @@ cwire_b flying_b VSS 3f
 * The kit's well diodes carry a near-zero series resistance; on VBOOST, which floats while VIN
 * is 0 V, they stopped the operating point of the benches' reference sweep at ss. Their
 * capacitance is estimated instead.
-cpwell IN WELL 30f
+cpwell_a flying_b WELL 15f
+cpwell_b flying_a WELL 15f
 cdeep WELL VSS 40f
 .ends doubler_stage
 
@@ -91,9 +98,11 @@ xstage15 N14 OSC VIN VBOOST BIASP VSS ring_stage
 * VIN through a standard nMOS, so it lets go only once the core drives PASS above about 0.5 V,
 * and then sinks an off lvt nMOS's leakage instead of the 55 nA that a VIN-gated keeper drew
 * at ff, 70 C, 0.40 V.
+* W 2: at W 0.42 PASS, coupled to 0.09 V by the VIN step, decayed over about 100 us, and with the
+* faster start VSTART passed 0.1 V while PASS was still above half of it.
 xkeep_invert_p pass_low PASS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeep_invert_n pass_low PASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeep PASS pass_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep PASS pass_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_keep pass_low VSS 1f
 
 * PASS hold-down capacitor
@@ -107,18 +116,29 @@ xdouble VIN doubled CK CKB VBOOST VSS doubler_stage
 * selector, the higher of VIN and the doubler
 * A cross-coupled pair goes weak while the doubler's output passes VIN: at tt VBOOST sagged to
 * 0.21 V and the ring stalled. Both switches are driven from a sense node instead, which rises
-* once the doubler is about 0.15 V above VIN, so each switch has the full doubler level or VIN
-* on its gate. Until then the doubler carries no load. The sense pull-down is about equal to the
-* sense pMOS's leakage at VSG = 0 at ff, 70 C (74 nA/um, tables/gmid/pfet_01v8_lvt_l0.35.csv), so
-* the switch-over lies about 0.15 V above VIN at tt and ss and near VIN at ff.
+* once the doubler is above VIN, so each switch has the full doubler level or VIN on its gate.
+* Until then the doubler carries no load. The sense pull-down is a pMOS four times the sense
+* device's width with VSG = 0, so both carry the same kind of leakage and the switch-over lies
+* near VIN at every corner. An nMOS pull-down with VGS = VIN (74 nA/um of pMOS leakage against
+* 14.5 nA/um at ff, 70 C, but 4 pA/um against 0.21 nA/um at ss, 0 C) put it 0.2 V above VIN at
+* ss, 0 C, where the doubler then sat 60 mV above VBOOST with both switches half on. The
+* pull-down is L 0.5, so its own current stays near 23 nA at ff, 70 C (150 nA at L 0.35); the
+* sense device stays L 0.35, as at L 0.5 it took 300 us to lift the sense node at ss, 0 C. The
+* hold, on while VIN is selected, keeps the sense node at VSS until the doubler rises, so the
+* VIN switch has its full VSG at the start; it is a few pA at ss, 0 C and opens once the
+* selector flips.
 xselect_in VBOOST boosted VIN VBOOST sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xselect_doubled VBOOST boosted_low doubled VBOOST sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_up boosted VIN doubled VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense_down boosted VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_down boosted boosted VSS boosted sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.94 ps=4.94
+xsense_hold boosted boosted_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_invert_p boosted_low boosted VBOOST VBOOST sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_invert_n boosted_low boosted VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire_boosted boosted VSS 1f
 cwire_boosted_low boosted_low VSS 1f
+
+* sense pull-down well on boosted, capacitance only
+cwell_sense boosted VSS 5f
 
 * VBOOST reservoir
 * The predrivers take about 0.4 pC from VBOOST at each edge: 3.2 pF keeps the dip near 40 mV.
