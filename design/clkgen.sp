@@ -68,7 +68,7 @@ xpre_b XB PB VBOOST VIN VSS boost_inverter wp=6 wn=12 lp=0.5
 * 15 nA/um at VSG 0.3 V (tables/gmid/pfet_01v8_lvt_l0.35.csv). In weak inversion the two headers
 * and the pull-up act as one device of W 1/(1/Wh + 1/Wh + 1/Wp): headers of 1000 before a W 160
 * pull-up give 123 um against 111 for 500 and 200, with a fifth less gate for the predrivers
-* to swing from VBOOST. The rising edge at ss, 0 C fell from 5.2 to 4.2% of the period. The
+* to swing from VBOOST. The rising edge at ss, 0 C fell from 5.2 to 4.1% of the period. The
 * headers' gates are static. The pull-down, at VGS = VBOOST, has forward body
 * bias: without it a W 40 pull-down at VBOOST 0.45 V fell ten times slower than CK rose, and CKB
 * overshot VIN by 50 mV while CK rose.
