@@ -27,7 +27,7 @@ outputs below VSENSE 0.2 V, where every node follows VSENSE through leakage.
 moves from 0.96 V to 1.38 V (ratio 1.44; kT/q alone gives 1.26), which with process fills more
 than the 0.95 to 1.35 V window. Tried: unit lengths 0.15 to 0.2, bodies to each source, the off
 device's well to VSENSE, comparator devices of three flavours. None brought the ratio under 1.42.
-Open: the D1 rows stay pending.
+Fixed by attempt 3 below (hvt diode shares).
 
 **Detector lag on a ramping VSTART.** At typical D2 fired 237 mV above its static trip in the
 high-range pass-on. Cause: VX gathers charge from the difference of two pA currents. Units of
@@ -48,24 +48,6 @@ first-inverter pull-up, so that the inverter flips earlier on the falling compar
 shoot-through stalled VSTART near 1.21 V and the typical high-range pass-on took 790 us instead
 of 658 us. Open in signoff/pending.
 
-## Switch
-
-**The switch threw its charge onto VOUT at turn-off.** With VSTART falling at 10 V/ms through
-D1 at ff, 70 C, VOUT rose 0.18 V above VSTART as PASS fell. Cause: the 40 um switch's channel
-and overlap charge leave through VOUT, whose own capacitance is about 0.1 pF. Fix: a pMOS of half
-the switch's width with source and drain on VOUT and its gate on PASS, which falls as the
-switch's gate rises, takes the charge back; the same case now gives 0.04 V (schematic, a core
-bench with VSTART on a ramp).
-
-**The switch's well floated above both rails.** At pass-on VOUT jumps from 0 V to VSTART, and
-its junction capacitance lifted the well 0.25 V above both VSTART and VOUT, where the first
-cut's pfet_01v8 selectors (L 0.5, |Vth| near 0.9 V) could not pull it back. A charge-cancelling
-device sharing the well made it worse, lifting the well to 2.19 V with VSTART at 1.8 V. Fix: lvt
-selectors, which conduct with tens of mV across them, with a pfet_01v8 in series on the VOUT side
-gated like the switch, so that no lvt device at VSG = 0 leaks into VOUT before pass-on; the
-cancelling device has its own well on VOUT. The well now follows VSTART within 40 mV on a
-10 V/ms ramp at tt.
-
 **A reworked detector met the static windows where it converged, but was not kept.** Built
 from the extended tables: a pfet_01v8 W 2 L 0.18 unit (slope factor 1.32 at ss, 0 C to 1.46 at
 ff, 70 C, against 1.45 to 1.69 for the W 0.55 unit; sigma(Vth) 9.8 mV), nine diode shares of
@@ -83,8 +65,7 @@ longer than 0.18 um, whose slope factor was flatter still, did not converge at a
 1e-15 S once VX rose. An estimate from the unit's current per unit of capacitance (about 80 V/s
 at tt, 100 times less at ss, 0 C, with the bank current fixed by the 20 nA row at ff, 70 C) says
 that no unit with a flat slope factor reaches 30 mV of lag at 5 V/ms or a 20 us falling decision.
-Open: the first cut's detector stays; d1_*, d2_gap_*, the sigma rows and the lag and release rows
-stay pending.
+This was attempt 1 on the detector rows; attempts 2 and 3 follow.
 
 **Fine sweeps from a fresh operating point disagreed with the continuous sweep at ss, 0 C.**
 Sweeps of 1 mV started just below each coarse trip found no D1 trip at all at ss, 0 C, with the
@@ -92,6 +73,61 @@ first cut's detector as well as with the reworked one, while one continuous swee
 found it. Cause: at ss, 0 C the detector's nodes carry femtoamps, and the solution reached at a
 point depends on where the solver starts. Fix: the detect benches sweep up and down once each,
 continuously, at 5 mV.
+
+**Attempt 2: the rework without its regenerative loop still had two solutions at 0 C.** Built
+from the rework (a pfet_01v8 W 2 L 0.18 unit, nine diode shares of eight units, off banks of 112
+and 144 units, the VX comparator weighed against sixteen nMOS at VGS 0), with the switched bank
+made a fixed one and the release devices removed, so nothing fed back. Schematic figures, high
+range: D1 1.0225 V at tt, 27 C; at 70 C 1.2175 V (tt), 1.1875 V (ss), 1.3325 V (ff); gap 90 to
+115 mV. At 0 C, at every corner, the falling sweep stayed high far above the rising trip: tt
+1.0225 V up and 1.7775 V down (0.755 V of hysteresis, 15 nA below the trip), ss 1.3275 V and
+1.7525 V (gap 5 mV), ff 0.9875 V and 1.3575 V. One detect run took 6 to 8 s at 70 C, but 104 s
+at tt, 27 C, 144 s at ss, 0 C, about 440 s at ff, 0 C and 718 s at tt, 0 C, with 150 to 560
+fallbacks to gmin stepping. Cause: the second solution was not the loop's alone; at 0 C the
+stack's inner nodes carry femtoamps through hundreds of units, and the state the solver reaches
+depends on where it starts. Not kept: it fails the hysteresis rows at 0 C, and its run times
+would not fit the 30-sample rows into CI.
+
+**Attempt 3: the trip's PTAT spread, met with hvt shares.** The first cut's trip is
+N·n·kT/q·ln K of one unit, so it rose with temperature and with the slope factor: 0.97 V at tt,
+0 C to 1.50 V at ff, 70 C against the 0.95 to 1.35 V window. Fix: the stack's diodes are
+pfet_01v8_hvt W 1 L 1 units and the off banks W 0.55 L 0.18 units. The hvt device's slope factor
+is 1.31 at every corner, and its leakage rises with temperature faster than the off unit's, so
+at the bank's current it holds about 0.5 V at every corner and temperature (0.50 V at ss, 0 C to
+0.57 V at ff, 70 C in the gm/ID tables). Two shares of twelve units (the low range shorts the top
+one), banks of 16 (D1) and 56 (D2) units, and a VX comparator of four nMOS weighed against
+sixteen at VGS 0 through a four-unit pMOS mirror. Extracted core: D1 high 1.0675 V (ss, 0 C) to
+1.2975 V (ff, 70 C), D1 low 0.557 to 0.722 V, gap 75 to 110 mV (high) and 40 to 55 mV (low),
+at most 6.9 nA below the trip, hysteresis at most 25 mV; D1 sigma over 30 samples 12.7, 16.9
+and 11.0 mV at tt, ss and ff (high range) and 8.5, 10.9 and 7.2 mV (low); the gap at tt 65 to
+125 mV in every sample. A detect run takes 3 to 15 s. On the way: with eight units a share the
+high range reached 1.3375 V at ff, 70 C; with two-unit mirror sides and W 0.42 comparator
+devices the gap's sigma at tt was 23 mV and one sample of 30 fell to 25 mV. Still tight: 52 mV
+from the top of the high window at ff, 70 C and 57 mV from the bottom of the low window at
+ss, 0 C, because one share (0.53 V) is more than the 0.475 V between the windows' centres.
+
+**The hvt shares couple VX to the ramp.** At ff, 70 C, 0.30 V, D2 fired on the high-range
+pass-on at 1.336 V, 71 mV below its static trip and 38 mV above the static D1. Cause: the lower
+share's twelve gates sit on VX, with their channels and well on the node above, which follows
+VSTART up. Open: no early pass-on in the runs made, but the margin is that 38 mV.
+
+## Switch
+
+**The switch threw its charge onto VOUT at turn-off.** With VSTART falling at 10 V/ms through
+D1 at ff, 70 C, VOUT rose 0.18 V above VSTART as PASS fell. Cause: the 40 um switch's channel
+and overlap charge leave through VOUT, whose own capacitance is about 0.1 pF. Fix: a pMOS of half
+the switch's width with source and drain on VOUT and its gate on PASS, which falls as the
+switch's gate rises, takes the charge back; the same case now gives 0.04 V (schematic, a core
+bench with VSTART on a ramp).
+
+**The switch's well floated above both rails.** At pass-on VOUT jumps from 0 V to VSTART, and
+its junction capacitance lifted the well 0.25 V above both VSTART and VOUT, where the first
+cut's pfet_01v8 selectors (L 0.5, |Vth| near 0.9 V) could not pull it back. A charge-cancelling
+device sharing the well made it worse, lifting the well to 2.19 V with VSTART at 1.8 V. Fix: lvt
+selectors, which conduct with tens of mV across them, with a pfet_01v8 in series on the VOUT side
+gated like the switch, so that no lvt device at VSG = 0 leaks into VOUT before pass-on; the
+cancelling device has its own well on VOUT. The well now follows VSTART within 40 mV on a
+10 V/ms ramp at tt.
 
 ## Layout
 
@@ -162,6 +198,15 @@ different crossing corners, started together, shared signoff's default output fo
 each run empties first, so seven of the 36 runs came back with no figures. Fix: each crossing
 run has its own folder (`--out build/crossings/CORNER_BENCH`), and those seven were run again.
 
+**The pump bench's first run went to 4 ms at ff, 70 C, 0.30 V.** It waited for VBOOST to reach
+1.4 VIN, which never happened there, so it ran 4 ms at 530 kHz: about 20 minutes of the CI.
+Windows of fixed time (50 us, VBOOST's mean within 5 mV) read the ring's slow start on VIN alone
+at ss, 0 C as settled at 0.30 V. Fix: every 50 us the run compares VBOOST's mean over the last
+ten clock periods with the ten before, and stops within 5 mV, at most at 3 ms. The clock's rises
+are counted on the vectors first, so no measurement asks for a rise not yet there. The bench now
+takes 1.0 min at tt, 2.1 min at ss and 1.0 min at ff (0.7 min at ff and 2.7 min at ss with the
+clock before this rework).
+
 ## Core logic
 
 **PASS undriven at power-up, switch half on.** During a cold start, with VSTART under 0.5 V, PASS
@@ -175,19 +220,22 @@ weak lvt pull-down in the ring, gated by VIN.
 
 **Early PASS in the typical cold start.** The cold start at tt passed on at 0.39 ms with VSTART
 at 0.72 V, the low range's D2, although RANGE was tied to VIN (extracted core). A probe of the
-core's nodes showed two nodes pulled up by pA lagging a VSTART that rose at about 2 V/ms: D2's
-comparator node y rode at 0.3 of VSTART, so the first inverter read it low and D2 fired with VX
-still at 0.02 V; and the DISABLE reader's disb rode at 0.47 of VSTART, so the reset mask stayed
-open and D1's reset could not hold the latch. Fix: a pMOS on each node, gate on VSTART and well
-on the node, accumulated whenever the node lies below VSTART: about 17 fF on each detector's y
-(it rides near 0.6 of VSTART) and 70 fF on disb (about 0.7). The cold start now passes on at
-0.98 ms with VSTART above the static D1 (signoff sim coldstart --corner tt, extracted core). Cost:
-the comparator must also sink the coupling current, so D2's lag in the typical high-range
-pass-on rose from 0.20 to 0.34 V, and the highest node at 0.40 V from 2.09 to 2.16 V (twice the
-coupling on y gave 0.42 V of lag). The same coupling on the range reader's rb, which lags in the
-low range the same way and then reads the high range, was tried and not kept: its .dc sweep at
-tt, 0 C found a one-point alternate solution on the way down (D1 read 0.66 V falling against
-0.59 V rising). No bench runs a low-range cold start, so that lag is not shown by a row.
+core's nodes showed two nodes pulled up by pA lagging a VSTART that rose at about 2 V/ms: the
+first cut's comparator node y in D2 rode at 0.3 of VSTART, so the first inverter read it low and
+D2 fired with VX still at 0.02 V; and the DISABLE reader's disb rode at 0.47 of VSTART, so the
+reset mask stayed open and D1's reset could not hold the latch. Fix for disb: a pMOS with its
+gate on VSTART and its well on disb, accumulated whenever disb lies below VSTART, couples about
+70 fF of disb to VSTART (it rides near 0.6 to 0.7 of it). For y, a coupling of the same kind to
+VSTART stopped the early trip (pass-on at 0.98 ms) but raised D2's lag in the typical high-range
+pass-on from 0.20 to 0.34 V, and on a sag it pulled y down faster than one unit lifts it, so D1
+never released at tt, 70 C; a coupling to a held peak of VSTART with four reference units brought
+the release back (165 us after pass-on). Neither was kept: the reworked detector's comparator
+(attempt 3 above) pulls y up through a pMOS mirror whose gate follows VSTART, and with it the
+typical cold start passes on at 0.61 ms with VSTART at 1.49 V, above the static D2, and no early
+pass (signoff sim coldstart --corner tt, extracted core). The range reader's rb lags in the low
+range the same way and then reads the high range; a coupling on it was tried and not kept: its
+.dc sweep at tt, 0 C found a one-point alternate solution on the way down (D1 read 0.66 V falling
+against 0.59 V rising). No bench runs a low-range cold start, so that lag is not shown by a row.
 
 ## Oscillator and clocks
 
@@ -251,6 +299,60 @@ netlist because those junctions then conduct forward by up to VIN; long pMOS in 
 and pd2nw carry a series resistance scaled by area; on VBOOST, which floats while VIN is 0 V
 during the static-D1 sweep, the sweep failed with a time step too small. Workaround: kit diodes
 only on wells tied to VIN; VBOOST's wells carry estimated capacitors. Open for the pump's wells.
+
+**VBOOST held near 0.44 V, not 2 VIN.** At tt the flying nodes of the doubler came back only to
+0.17 V each cycle, against VIN's 0.30 V, and peaked at 0.48 V; at ff, 70 C, 0.30 V they came
+back to 0.11 V. Cause: the input nMOS had only VGS = VIN on their gates (1.7 nA/um at tt,
+0.21 at ss, 0 C), so they could not refill 7.2 pF within half a period. The load (the
+predrivers, the ring) was not the limit. Attempt 2: each input nMOS in a p-well of its own,
+tied to its gate (the other flying node), so it has VIN of forward body bias while it conducts
+(6.5x the current at tt, 9x at ss, 0 C). VBOOST 0.466 V at tt (probe deck, 0.2 ms), 0.402 V at
+ss, 0 C, 0.398 V at ff, 70 C, 0.30 V; clock edges 12.5% at ss, 9.7% at ff; 0.127 V/ms at ss
+(start-up runs, schematic clock, extracted core). The tt start-up run stopped at 78 us with
+early_pass 1 (next entry). Not kept.
+
+**A faster start read PASS as risen.** The VIN step couples PASS to 0.09 V, and the W 0.42 keeper
+took about 100 us to pull it back. With attempt 2's faster pump, VSTART passed 0.1 V while PASS
+was still above half of VSTART, so the start-up window closed at 78 us. Fix: the keeper is W 2;
+PASS is at 0.003 V by 80 us (tt).
+
+**The selector lagged the doubler at ss, 0 C.** Its nMOS sense pull-down (VGS = VIN) gives
+0.21 nA/um there against 4 pA/um of pMOS leakage, so it switched only about 0.2 V above VIN.
+The doubler then sat 60 mV above VBOOST with both switches half on. Fix: the pull-down is a
+pMOS with VSG = 0 (W 1.68, L 0.5), so the switch-over lies near VIN at every corner. At L 0.35
+it drew 150 nA at ff, 70 C and VBOOST fell to 0.36 V there. The sense device stays L 0.35: at
+L 0.5 it took 300 us to lift the sense node at ss. A hold (L 4, on while VIN is selected) keeps
+the sense node at VSS at the start, so the VIN switch has its full VSG. Without the hold, VBOOST
+sat 20 to 40 mV below VIN for the first 300 us at ss.
+
+**Attempt 3 met VBOOST at every corner, but not the ss charge rate.** Attempt 3: attempt 2
+with the input nMOS W 160, the selector and keeper above, the final headers W 1000 and
+pull-ups W 160, and stronger split pull-ups (next entry). Start-up runs (schematic clock,
+extracted core):
+
+| | tt | ss, 0 C | ff, 70 C, 0.30 V |
+|---|---|---|---|
+| VBOOST | 0.471 V | 0.455 V | 0.430 V |
+| ring | 268 kHz | 15.0 kHz | 889 kHz |
+| clock edge | 19.8% | 4.1% | 18.4% |
+| charge rate | 2.40 V/ms | 0.186 V/ms | 8.29 V/ms |
+
+Input current 1.43 uA at tt. The charge rate at ss, 0 C is still under 0.2 V/ms. Cause: the
+ring's first period on VIN alone takes 330 us there (3.1 kHz), and VBOOST rises only near
+500 us. After that VSTART climbs at about 0.27 V/ms.
+
+**Phase kicks through the pump decide the clock edge figure at tt and ff.** The real 10 to 90%
+edges are 1.5 to 4% of the period at tt. But when one phase starts to move while the other's
+driver is in its dead band (gate between the pull-down's and the pull-up's threshold), the pump
+drags the held phase 15 to 50 mV past its rail on some cycles. The figure takes its 10% level from
+the deepest dip, so a fall that settles at 0 V never reaches it, and the figure jumped between
+5% and 100% for the same circuit and window in two decks that differ only in numerics. The cause is skew: the
+split's pass gate falls faster than the inverter's W 1, L 1 pull-up rises, so one phase led the
+other by 50 to 80 ns. A W 2 pull-up moved the dips from 50 to 15 to 35 mV (5.3% and 19.8% in two tt
+start-up runs whose circuits differ only in the selector); W 2 at L 0.5 overshot the other way (the held phase rose 45 mV above VIN).
+At ff, 70 C the period is 1.1 us and the edges take 8 to 20% of it. Open: drive each final's
+pull-up and pull-down from separate predrivers, so that each phase is held strongly while the
+other moves, and a ring whose ff frequency does not rise with VBOOST.
 
 ## Pump
 
