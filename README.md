@@ -13,9 +13,14 @@ boost converter, stops the oscillator and holds PASS.
 The detectors follow the capacitor pass-on scheme of "Startup Techniques for 95 mV Step-Up
 Converter by Capacitor Pass-On Scheme and VTH-Tuned Oscillator With Fixed Charge Programming"
 (Chen et al., IEEE JSSC, May 2012), section IV: a stack of diode-connected pMOS feeds a node VX
-that an off pMOS pulls down, and the trip is set by the ratio of the off current to the on
-current. Here every stacked and off device is one unit device (pfet_01v8, W 0.55, L 0.18), so the
-kit's threshold cancels and the trip rests on counts of units.
+that an off pMOS bank pulls down, and the trip is set by the ratio of the off current to the on
+current. Here the stack is two shares of twelve pfet_01v8_hvt units (W 1, L 1; the low range
+shorts the top share) and the off banks are counts of one pfet_01v8 unit (W 0.55, L 0.18), 16
+for D1 and 56 for D2. A unit stack of one flavour gives a trip of N n kT/q ln K that rose from
+0.97 V at 0 C to 1.50 V at 70 C; the hvt share holds about 0.5 V at the bank's current at every
+corner and temperature, which keeps D1 inside its windows from 0 to 70 C. VX is compared with
+sixteen nMOS of the comparator's own kind at VGS = 0 through a pMOS mirror, so the comparator's
+threshold tracks its own leakage.
 
 This release is simulated in transistors: the core (detectors, readers, latch and switch) is
 drawn and every bench simulates its extracted netlist, while the ring, clkgen and pump are still

@@ -111,6 +111,24 @@ pass-on at 1.336 V, 71 mV below its static trip and 38 mV above the static D1. C
 share's twelve gates sit on VX, with their channels and well on the node above, which follows
 VSTART up. Open: no early pass-on in the runs made, but the margin is that 38 mV.
 
+**D1's falling decision is slow.** At ff on a falling VSTART the hvt-share detector released PASS
+0.39 V below its static trip, and at tt not at all (release bench at ff, low range, 56.8 us; high
+range no figure). Cause (schematic probes of the core alone on a ramp): y is lifted only through
+its mirror of sixteen reference leakages (0.43 pA at tt, 0.03 pA at ss, 0 C). On a falling VSTART
+the mirror's gate r stayed 40 to 50 mV above VSTART and shut the load off, y's capacitance to
+VSTART dragged it below 0 V, and at tt VX was still well above its static level from the rising
+ramp. Attempts: (1) r coupled to VSTART by an accumulated pMOS: y no longer dragged below 0 V, no
+release; (2) transient feedback from OUTB onto y (probe only, an ideal capacitor): no gain, since
+y never leaves 0 V; (3) lvt comparator and reference (14 times the current) and an lvt
+first-inverter pull-down, with (1): at ff D1 released 0.11 V below its static trip instead of
+0.39 V and every static row held, but the typical cold start passed on early (0.347 ms, VSTART
+1.009 V against a static D1 of 1.115 V), the switch's kick at ff, high range, rose to 0.45 V, and
+the release bench gave no figure at ff (no convergence at its first point), so it was not kept;
+(4) a diode drain on VX: VX tracks the fall at tt, but y still cannot rise. A boost large enough
+for a 20 us decision, nA from C dV/dt, would move D1's falling trip up by n kT/q ln(boost /
+reference), about 0.2 to 0.3 V, so PASS would clear above the static D1. Open: release_delay,
+restart_low and restart_high stay pending.
+
 ## Switch
 
 **The switch threw its charge onto VOUT at turn-off.** With VSTART falling at 10 V/ms through
