@@ -2,13 +2,15 @@
 
 * one cross-coupled stage
 * The nMOS sit in a deep n-well, so their p-well (body) can follow the stage input.
-* The pMOS wells follow the stage output, the highest node of the stage.
+* The pMOS wells and the deep n-well follow the stage output, the highest node of the stage.
 .subckt pump_stage IN OUT CK CKB VSS
 
 * input switches
 * W 40 um, L 0.5: these limit the stage at ss, 0 C, where the gate sees about 0.27 V
 * (tables/gmid/nfet_01v8_lvt_l0.35.csv: 0.21 nA/um at VGS 0.3 V; a dc run at L 0.5 gives 0.30 nA/um
 * for the same leakage per um). Wider adds gate load and ff, 70 C reverse leakage for little current.
+* Bodies tied to the gates, as in the VBOOST doubler, raised the start-up charge rate at ss, 0 C
+* only from 0.188 to 0.197 V/ms and slowed the clock edge there from 3.9 to 5.0% of the period.
 xinput_a flying_a flying_b IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinput_b flying_b flying_a IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -33,6 +35,17 @@ cbottom_b CKB VSS 157f
 cwire_a flying_a VSS 4f
 cwire_b flying_b VSS 4f
 cwire_out OUT VSS 3f
+
+* well junctions
+* Deep n-well 46 x 12 um around the switches' p-well (41 x 6 um); pMOS n-well 10 x 5 um. The
+* combined models hold no n-well to substrate diode, so pd2nw stands in, as in the ring.
+* The kit's p-well to deep n-well diode carries a series resistance near zero ohms: on this
+* p-well, which floats with the stage input while VIN is 0 V, the start-up transient stopped
+* before the VIN step with a time step too small at ff, 70 C and stalled at ss, 0 C. The p-well
+* carries its estimated capacitance instead.
+cpwell IN OUT 25f
+xdeep VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=552 perim=116
+xnwell VSS OUT sky130_fd_pr__model__parasitic__diode_pd2nw area=50 perim=30
 .ends pump_stage
 
 * Six stages: ideal Voc is 7 x 0.30 V = 2.1 V, so about 1.9 V at ss, 0 C, 0.8 V
@@ -55,6 +68,9 @@ xstage6 tap5 pumped CK CKB VSS pump_stage
 * the pumping direction; stopped, it is reverse biased.
 xisolate pumped HOLD VSTART VSTART sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_pumped pumped VSS 3f
+
+* isolator n-well, 6 x 4 um
+xnwell_isolate VSS VSTART sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
 * clock wire estimate
 cwire_ck CK VSS 10f
