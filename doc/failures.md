@@ -372,6 +372,16 @@ At ff, 70 C the period is 1.1 us and the edges take 8 to 20% of it. Open: drive 
 pull-up and pull-down from separate predrivers, so that each phase is held strongly while the
 other moves, and a ring whose ff frequency does not rise with VBOOST.
 
+**Attempt 4 on the ss charge rate: the chain's second inverter delays the first doubler edge.**
+At ss, 0 C on VIN alone the ring's output rises near 150 us, but CK follows only near 270 us:
+the second squaring inverter's W 0.42, L 2 pMOS lifts the buffer's gates (about 20 fF) by
+0.15 V in 100 us. A W 0.84, L 1 pMOS there made it worse, not better: VBOOST settled at 0.43 V
+instead of 0.48 V and VSTART reached 0.385 V in 2 ms against 0.397 V (probe decks of the start-up
+bench, schematic clock and pump, extracted core). Not kept. Neither a reference four times wider
+(the first period 50 us shorter, since the mirror saturates at ss and each stage's start device
+runs at VSG near VBOOST) nor start devices at L 0.35 with a reference twice as wide (the ring ran
+but the clock chain did not follow on VIN alone, CK held low to 2 ms) gave a faster bootstrap.
+
 ## Pump
 
 **Kit parameter names clashed.** Subcircuit parameters named wn, ln, wp, lp gave "Undefined
@@ -385,3 +395,30 @@ leakage per um; the nMOS then limit and are 40 um wide.
 **Doubling the flying capacitors did not speed the cold start.** Cause: the pump's own fill
 charge grows with C (about 2C times the sum of (k/N)^2 seen at the output), so with a slow clock
 the time to a level is set mostly by the frequency. The 6.3 pF per side was kept.
+
+**Attempt 4 on the ss charge rate: forward body bias on the pump's switches.** Each input nMOS
+in a p-well of its own tied to its gate, as in the VBOOST doubler. Start-up at ss, 0 C, 0.30 V
+(signoff sim signoff/lizard_start.toml startup --corner ss --samples 0, schematic clock and
+pump, extracted core): 0.197 V/ms against at least 0.2 (0.188 with bodies on IN), and the clock
+edge rose from 3.9 to 4.99% of the period, because the switches now conduct harder during the
+edges and the pump loads the clock more. Wider switches (W 60: 0.395 V at 2 ms against 0.404),
+narrower (W 24: 0.389 V) or shorter (L 0.35: 0.391 V) were all worse with it; W 8 output pMOS
+gained 3 mV; a W 12 VIN selector switch lost 17 mV (probe decks). Not kept: the row stays
+missed and the edge would be worse. Open: the ss rate is set by the ring's 15 kHz after the
+bootstrap and the 500 us the bootstrap takes; a faster ss clock raises the ff clock too, whose
+edge row is already missed.
+
+**The kit's p-well diode stops the transient on the pump's p-wells.** With
+sky130_fd_pr__model__parasitic__diode_pw2dn on each stage's p-well (anode on the stage input,
+cathode on the deep n-well at the stage output, 246 um2), `signoff sim signoff/lizard_start.toml
+startup --corner ff --samples 0` passed its reference sweep and its operating point, then made
+no progress in the transient for 9.7 minutes and was stopped (ngspice: exit code -15). A probe
+deck of the same circuit at ff, 70 C stopped at once: "doAnalyses: TRAN: Timestep too small;
+time = 1.34105e-06, timestep = 1.25e-19"; at ss, 0 C it stalled at 1.24 us, before the VIN step.
+With forward body bias (each p-well on the other flying node) it stalled at the VIN step,
+10.7 us, at ss. Cause: the model's series resistance, 900e-12 ohm scaled by area, next to nodes
+that float while VIN is 0 V. Workaround: the p-wells carry their estimated capacitance; the deep
+n-wells (ps2dn), the pMOS n-wells and the isolator's n-well (pd2nw, standing in for the n-well
+to substrate diode, which the combined models lack) carry the kit's diodes, and the start-up
+bench runs with them at tt, ss and ff. Cost: VSTART at 2 ms at ss, 0 C fell from 0.373 to 0.366 V
+(0.188 to 0.184 V/ms) and the clock edge rose by 0.1 to 0.5 points of the period.
