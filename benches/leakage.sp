@@ -32,13 +32,26 @@ alterparam vhold = $&vhold_now
 alterparam vinlevel = $&vinset
 reset
 
-* PASS sets on the ramp and stops the clocks; both currents are averaged once settled
+* PASS sets on the ramp and stops the clocks; both currents are averaged over the last 50 us of
+* the 150 us after PASS has risen. At ss, 0 C the detectors take more than 200 us to decide on
+* the held level, so the window follows PASS rather than a fixed time; without a rise within
+* 2 ms the run ends there and the measurement fails.
 save v(xip.vstart) v(pass) i(vforce) i(vsense)
-tran 0.1u 300u
+let pass_level = 0.8*vhold_now
+stop when v(pass) > $&pass_level
+tran 0.1u 2m
+let t_rise = time[length(time)-1]
+let t_end = t_rise + 150u
+let t_from = t_rise + 100u
+if t_rise < 1.99m
+  delete all
+  stop when time > $&t_end
+  resume
+end
 let vstart = v(xip.vstart)
 let iip = -i(vforce)
 let icore = -i(vsense)
 wrdata leakage.txt vstart pass iip icore
-echo "t_from 200e-6" > levels.txt
+echo "t_from $&t_from" > levels.txt
 .endc
 .end
