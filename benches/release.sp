@@ -43,16 +43,23 @@ reset
 save v(xip.vstart) v(pass)
 stop when v(pass) > 0.3
 tran 0.05u 2m
+* The 200 nA load takes VSTART from D2 to 0 V in about 150 us, so a PASS still high 300 us after
+* pass-on reads as not cleared.
 let tnow = time[length(time)-1]
 if tnow < 1.99m
+  let tclear = tnow + 300u
   delete all
   stop when v(pass) < 0.05
+  stop when time > $&tclear
   resume
   let tnow = time[length(time)-1]
-  let tend = tnow + 5u
-  delete all
-  stop when time > $&tend
-  resume
+  let pass_last = v(pass)[length(time)-1]
+  if pass_last < 0.05
+    let tend = tnow + 5u
+    delete all
+    stop when time > $&tend
+    resume
+  end
 end
 let vstart = v(xip.vstart)
 wrdata release.txt vstart pass
