@@ -172,20 +172,22 @@ The plan changed where the first cut could not hold. No limit was eased.
        W 0.55 L 0.18 unit's slope factor moved from 1.45 to 1.69 and its shares reached
        moderate inversion at ff, 70 C.
      - blocks d1_low, d1_high, d2_gap_high
-     - A W 2 L 0.18 unit chosen from the extended gm/ID tables (slope factor and gm/ID at tt,
-       ss and ff at 0 and 70 C), with more, smaller shares in the flat part of gm/ID.
+     - The stack's shares are pfet_01v8_hvt W 1 L 1 units, whose slope factor stays near 1.31
+       and whose share holds about 0.5 V at every corner and temperature, against off banks of
+       the W 0.55 L 0.18 unit (a W 2 L 0.18 unit from the extended gm/ID tables was tried first
+       and did not converge at ss, 0 C; see the failure notes).
      - d1 and d2_gap rows at 0 and 70 C; ``make gmid``.
    * - R16
      - Trip mismatch sigma 46 to 61 mV: small units, the off bank entering the trip several
        times, and the VX comparator's own threshold.
      - blocks d1_*_sigma
-     - Larger units in many-unit banks, each unit its own instance; a comparator referenced to
-       leakage of its own kind, so its threshold scales with the stack.
+     - Large hvt stack units, off banks of 16 and 56 units, each its own instance; a comparator
+       of four nMOS weighed against sixteen of its own kind at VGS = 0 through a pMOS mirror.
      - d1_low_sigma, d1_high_sigma (30 samples at each corner).
    * - R17
      - The D2 - D1 gap spanned -60 to 250 mV over 30 samples.
      - blocks d2_gap_mismatch
-     - The same larger units; the pair drawn common-centroid in the core's layout.
+     - The same units and comparator; the pair drawn common-centroid in the core's layout.
      - d2_gap_mismatch; the extracted core in every bench.
    * - R18
      - At ff, 70 C, 0.40 V the switch's gate rose in 0.1 us at PASS's fall and threw 50 to
@@ -204,9 +206,10 @@ The plan changed where the first cut could not hold. No limit was eased.
        diode to the substrate.
      - risks the 70 C rows
      - Junction areas on every device, and the kit's deep n-well diode (ps2dn) where the
-       drivers' body-biased p-wells sit on VIN. Not yet on the
-       pump and on wells that float while VIN is 0 V in the benches' reference sweep: the kit
-       diode's series resistance stopped that sweep (see the failure notes). The drawn core
+       drivers' body-biased p-wells sit on VIN. In the pump, ps2dn on the deep n-wells and
+       pd2nw on the pMOS and isolator n-wells. Not on the pump's isolated p-wells, which keep an
+       estimated capacitance (with the kit's pw2dn there the start-up transient stalled; see the
+       failure notes), nor on the VBOOST wells of the ring and clkgen. The drawn core
        carries no diode instance: its wells are in its layout, and the capacitance-only
        extraction gives their capacitance, not their leakage.
      - d1 rows at 70 C; pump and startup rows at ff.
@@ -214,7 +217,9 @@ The plan changed where the first cut could not hold. No limit was eased.
      - ff at 0 C and 0.40 V was never run, where the detectors are slow and the pump fast.
      - risks node_max
      - The pass-on benches also run at 0 and 70 C at every corner.
-     - own rows passon_low_temps, passon_high_temps, node_max_low_temps, node_max_high_temps.
+     - own rows passon_low_cold and _hot, passon_high_cold and _hot, node_max_low_cold and
+       _hot, node_max_high_cold and _hot (ss runs at 0 C and ff at 70 C in the rows without a
+       temperature).
    * - R22
      - The ring's PASS keeper sank about 55 nA from PASS at ff, 70 C, 0.40 V.
      - risks hand-over and restart
