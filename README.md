@@ -88,72 +88,76 @@ come first, then the project's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ring oscillator frequency from a cold start at VIN 0.30 V | at least 1000 | 7639 | Hz | ss vdd=0.3 | 7639 | 5.5113e+05 | met on the schematic |
-| Pump clock swing at VIN 0.30 V, at least 80% of VIN | at least 0.24 | 0.29412 | V | ff vdd=0.3 | 0.29412 | 0.31429 | met on the schematic |
-| Rate at which the pump charges the output capacitor from 0 V, at VIN 0.30 V | at least 0.2 | 0.12341 | V/ms | ss vdd=0.3 | 0.12341 | 5.1835 | missed on the schematic |
+| Ring oscillator frequency from a cold start at VIN 0.30 V | at least 1000 | 15018 | Hz | ss vdd=0.3 | 15018 | 8.8164e+05 | met on the schematic |
+| Pump clock swing at VIN 0.30 V, at least 80% of VIN | at least 0.24 | 0.30101 | V | ff vdd=0.3 | 0.30101 | 0.31973 | met on the schematic |
+| Rate at which the pump charges the output capacitor from 0 V, at VIN 0.30 V | at least 0.2 | 0.18424 | V/ms | ss vdd=0.3 | 0.18424 | 9.5707 | missed on the schematic |
 | Low range: time from D1 - 50 mV to the load connected | at most 1000 |  | us |  |  |  | not measured |
 | High range: time from D1 - 50 mV to the load connected | at most 1000 |  | us |  |  |  | not measured |
-| Highest voltage on any node of the IP, low range, VIN 0.40 V | at most 1.95 | 1.6295 | V | tt vdd=0.4 | 1.4512 | 1.6295 | met on the schematic |
-| Highest voltage on any node of the IP, high range, VIN 0.40 V | at most 1.95 |  | V |  |  |  | not measured |
-| D1 trip, low range | at least 0.5, at most 0.85 | 0.90749 | V | ff temp=70 | 0.59249 | 0.90749 | missed |
-| D1 trip, high range | at least 0.95, at most 1.35 | 1.4975 | V | ff temp=70 | 0.97249 | 1.4975 | missed |
-| D1 trip mismatch sigma, low range | at most 0.025 | 0.051364 | V | ss, sigma of 30 samples | 0.036807 | 0.051364 | missed |
-| D1 trip mismatch sigma, high range | at most 0.025 |  | V |  |  |  | not measured |
-| D2 trip above D1, low range | at least 0.03, at most 0.15 | 0.03 | V | ss temp=0 | 0.03 | 0.105 | met |
-| D2 trip above D1, high range | at least 0.03, at most 0.15 | 0.175 | V | ff temp=70 | 0.065 | 0.175 | missed |
-| D1 and D2 together, below the trigger, low range | at most 20 | 3.3892 | nA | ff temp=70 | 0.0024412 | 3.3892 | met |
-| D1 and D2 together, below the trigger, high range | at most 20 | 9.7601 | nA | ff temp=70 | 0.0020021 | 9.7601 | met |
-| Average input current while pumping | at most 5 | 0.95935 | uA | tt vdd=0.3 | 0.95935 | 0.95935 | met on the schematic |
-| Input current with DISABLE asserted | at most 50 | 11.236 | nA | tt vdd=0.3 | 11.236 | 11.236 | met on the schematic |
-| Cold start from 0 V to the load connected, high range, transistors | at most 2 | 0.38917 | ms | tt vdd=0.3 | 0.38917 | 0.38917 | met on the schematic |
+| Highest voltage on any node of the IP, low range, VIN 0.40 V | at most 1.95 | 1.2732 | V | tt vdd=0.4 | 1.1357 | 1.2732 | met on the schematic |
+| Highest voltage on any node of the IP, high range, VIN 0.40 V | at most 1.95 | 1.8377 | V | tt vdd=0.4 | 1.693 | 1.8377 | met on the schematic |
+| D1 trip, low range | at least 0.5, at most 0.85 | 0.55749 | V | ss temp=0 | 0.55749 | 0.72249 | met |
+| D1 trip, high range | at least 0.95, at most 1.35 | 1.2975 | V | ff temp=70 | 1.0675 | 1.2975 | met |
+| D1 trip mismatch sigma, low range | at most 0.025 | 0.011725 | V | ss, sigma of 30 samples | 0.0072339 | 0.011725 | met |
+| D1 trip mismatch sigma, high range | at most 0.025 | 0.018417 | V | ss, sigma of 30 samples | 0.010059 | 0.018417 | met |
+| D2 trip above D1, low range | at least 0.03, at most 0.15 | 0.040001 | V | tt temp=0 | 0.040001 | 0.055001 | met |
+| D2 trip above D1, high range | at least 0.03, at most 0.15 | 0.11 | V | ff temp=70 | 0.075 | 0.11 | met |
+| D1 and D2 together, below the trigger, low range | at most 20 | 4.7949 | nA | ff temp=70 | 0.00088698 | 4.7949 | met |
+| D1 and D2 together, below the trigger, high range | at most 20 | 6.9133 | nA | ff temp=70 | 0.007846 | 6.9133 | met |
+| Average input current while pumping | at most 5 | 1.4263 | uA | tt vdd=0.3 | 1.4263 | 1.4263 | met on the schematic |
+| Input current with DISABLE asserted | at most 50 | 11.047 | nA | tt vdd=0.3 | 11.047 | 11.047 | met on the schematic |
+| Cold start from 0 V to the load connected, high range, transistors | at most 2 | 0.46867 | ms | tt vdd=0.3 | 0.46867 | 0.46867 | met on the schematic |
 | Time from input to pass-on, high range, typical (model) | at most 2 |  | ms |  |  |  | not measured |
 | Time from input to pass-on, high range, every corner (model) | at most 8 |  | ms |  |  |  | not measured |
 | Pump charge current at half the trigger, model against transistors | at most 20 |  | % |  |  |  | not measured |
 | Low range passes on from VIN 0.20 V | at most 1000 |  | us |  |  |  | not measured (stretch) |
-| Detector current below 5 nA, low range | at most 5 | 0.029794 | nA | tt | 0.029794 | 0.029794 | met (stretch) |
-| Detector current below 5 nA, high range | at most 5 | 0.038582 | nA | tt | 0.038582 | 0.038582 | met (stretch) |
+| Detector current below 5 nA, low range | at most 5 | 0.035608 | nA | tt | 0.035608 | 0.035608 | met (stretch) |
+| Detector current below 5 nA, high range | at most 5 | 0.043404 | nA | tt | 0.043404 | 0.043404 | met (stretch) |
 | PASS stays high once the boost rail at vdis, behind 10 kOhm, drives VOUT and DISABLE | at least 1 |  |  |  |  |  | not measured |
-| D2 above D1 in every mismatch sample, high range | at least 0.03, at most 0.15 | -0.07 | V | tt sample 16 | -0.07 | 0.215 | missed |
-| PASS never rises while VSTART is below the corner's static D1, start-up from 0 V | at most 0 | 1 |  | ff vdd=0.3 | 0 | 1 | missed on the schematic |
-| PASS never rises while VSTART is below static D1, whole cold start | at most 0 | 1 |  | tt vdd=0.3 | 1 | 1 | missed on the schematic |
+| D2 above D1 in every mismatch sample, high range | at least 0.03, at most 0.15 | 0.13 | V | tt sample 13 | 0.055 | 0.13 | met |
+| PASS never rises while VSTART is below the corner's static D1, start-up from 0 V | at most 0 | 0 |  | tt vdd=0.3 | 0 | 0 | met on the schematic |
+| PASS never rises while VSTART is below static D1, whole cold start | at most 0 | 0 |  | tt vdd=0.3 | 0 | 0 | met on the schematic |
 | PASS never rises while VSTART is below static D1, low-range pass-on | at most 0 |  |  |  |  |  | not measured |
 | PASS never rises while VSTART is below static D1, high-range pass-on | at most 0 |  |  |  |  |  | not measured |
 | After pass-on and a sag below D1, PASS clears and the ring restarts, low range | at least 1 |  |  |  |  |  | not measured |
 | After pass-on and a sag below D1, PASS clears and the ring restarts, high range | at least 1 |  |  |  |  |  | not measured |
-| D1 rising trip less its falling trip, low range | at most 0.05 | 0.02 | V | ss temp=0 | 0 | 0.02 | met |
-| D1 rising trip less its falling trip, high range | at most 0.05 | 0.005 | V | ss temp=0 | 0 | 0.005 | met |
-| Pump current into VSTART held at 1.10 V, clocked by the ring and clock drivers | at least 15 |  | nA |  |  |  | not measured (stretch) |
-| Input current at that point: pump, ring, doubler and clock drivers | at most 2 |  | uA |  |  |  | not measured (stretch) |
+| D1 rising trip less its falling trip, low range | at most 0.05 | 2.6004e-07 | V | ss temp=0 | 0 | 2.6004e-07 | met |
+| D1 rising trip less its falling trip, high range | at most 0.05 | 0.025 | V | ss temp=0 | 0 | 0.025 | met |
+| Pump current into VSTART held at 1.10 V, clocked by the ring and clock drivers | at least 15 | 7.6758 | nA | ss vdd=0.3 | 7.6758 | 329.48 | missed on the schematic (stretch) |
+| Input current at that point: pump, ring, doubler and clock drivers | at most 2 | 6.9109 | uA | ff vdd=0.3 | 0.095924 | 6.9109 | missed on the schematic (stretch) |
 | VOUT's rise above VSTART as the switch turns off at PASS's fall, low range | at most 0.1 |  | V |  |  |  | not measured |
 | VOUT's rise above VSTART as the switch turns off at PASS's fall, high range | at most 0.1 |  | V |  |  |  | not measured |
 | PASS clears after VSTART falls through the static D1 under a 200 nA load, both ranges (highrange 1) | at most 20 |  | us |  |  |  | not measured |
-| Current drawn from COUT with PASS high and the clocks stopped, all but the core's own | at most 10 | 0.12128 | nA | ff vdd=0.4 | -0.16092 | 0.12128 | met on the schematic |
-| VSTART's droop while DISABLE holds the IP before pass-on | at most 5 | 0 | mV | tt vdd=0.3 | 0 | 0 | met on the schematic |
-| Low-range pass-on at both ends of the temperature range, every corner | at most 1000 |  | us |  |  |  | not measured |
-| High-range pass-on at both ends of the temperature range, every corner | at most 1000 |  | us |  |  |  | not measured |
-| Highest node, low range, VIN 0.40 V, at both ends of the temperature range | at most 1.95 | 1.6513 | V | tt temp=0 vdd=0.4 | 1.3636 | 1.6513 | met on the schematic |
-| Highest node, high range, VIN 0.40 V, at both ends of the temperature range | at most 1.95 |  | V |  |  |  | not measured |
-| D2's trip on the live pass-on ramp less its static trip, high range, VIN 0.30 V | at most 0.03 | 0.1962 | V | tt vdd=0.3 | 0.1962 | 0.1962 | missed on the schematic |
+| Current drawn from COUT with PASS high and the clocks stopped, all but the core's own | at most 10 | 0.47574 | nA | ff vdd=0.3 | -0.13942 | 0.47574 | met on the schematic |
+| VSTART's droop while DISABLE holds the IP before pass-on | at most 5 | 0.00077491 | mV | tt vdd=0.3 | 0.00077491 | 0.00077491 | met on the schematic |
+| Low-range pass-on at 0 C | at most 1000 | 382.68 | us | tt temp=0 vdd=0.3 | 23.54 | 382.68 | met on the schematic |
+| Low-range pass-on at 70 C | at most 1000 | 88.032 | us | ss temp=70 vdd=0.3 | 10.289 | 88.032 | met on the schematic |
+| High-range pass-on at 0 C | at most 1000 | 788.64 | us | tt temp=0 vdd=0.3 | 41.261 | 788.64 | met on the schematic |
+| High-range pass-on at 70 C | at most 1000 |  | us |  |  |  | not measured |
+| Highest node, low range, VIN 0.40 V, at 0 C | at most 1.95 | 1.2927 | V | ff temp=0 vdd=0.4 | 1.2408 | 1.2927 | met on the schematic |
+| Highest node, low range, VIN 0.40 V, at 70 C | at most 1.95 | 1.1653 | V | tt temp=70 vdd=0.4 | 1.1163 | 1.1653 | met on the schematic |
+| Highest node, high range, VIN 0.40 V, at 0 C | at most 1.95 | 1.8844 | V | ff temp=0 vdd=0.4 | 1.8556 | 1.8844 | met on the schematic |
+| Highest node, high range, VIN 0.40 V, at 70 C | at most 1.95 | 1.8577 | V | tt temp=70 vdd=0.4 | 1.6866 | 1.8577 | met on the schematic |
+| D2's trip on the live pass-on ramp less its static trip, high range, VIN 0.30 V | at most 0.03 | 0.1983 | V | tt vdd=0.3 | 0.1983 | 0.1983 | missed on the schematic |
 | D2's trip on the live pass-on ramp less its static trip, high range, VIN 0.30 V, extremes | at most 0.1 |  | V |  |  |  | not measured |
-| Worst 10 to 90% edge of CK and CKB into the pump, share of the period, once VBOOST has risen | at most 5 | 15.513 | % | ss vdd=0.3 | 8.7055 | 15.513 | missed on the schematic |
-| VBOOST over the last clock periods of the start-up window; VIN is 0.30 V | at least 0.4 | 0.35337 | V | ff vdd=0.3 | 0.35337 | 0.43601 | missed on the schematic |
-| Ring frequency over its first period after the VIN step, before VBOOST has risen | at least 1000 | 2427.6 | Hz | ss vdd=0.3 | 2427.6 | 3.2794e+05 | met on the schematic |
+| Worst 10 to 90% edge of CK and CKB into the pump, share of the period, once VBOOST has risen | at most 5 | 9.6401 | % | ff vdd=0.3 | 3.3393 | 9.6401 | missed on the schematic |
+| VBOOST over the last clock periods of the start-up window; VIN is 0.30 V | at least 0.4 | 0.43141 | V | ff vdd=0.3 | 0.43141 | 0.47153 | met on the schematic |
+| Ring frequency over its first period after the VIN step, before VBOOST has risen | at least 1000 | 3055.9 | Hz | ss vdd=0.3 | 3055.9 | 5.3919e+05 | met on the schematic |
 
-Note that the cold start's 0.389 ms at typical is not a met cold start: PASS rose with VSTART
-near 0.72 V, the low range's D2, although RANGE was tied to VIN, and the own row
-no_early_pass_coldstart catches it. The high-range trips miss their windows at 70 C, the
-detectors' mismatch is twice the limit, D2 fires 0.2 V late on the typical ramp and up to
-0.7 V late at 0.40 V, which lifts the highest node above 1.95 V, and D1's falling decision is too
-slow for the restart rows. The clock now starts on VIN alone at every corner and boosts, but its
-edges and VBOOST's level miss their own rows at ss and ff, and the pump charges at 0.12 V/ms at
-ss, 0 C against 0.2.
+The whole cold start at typical passes on at 0.47 ms, with VSTART at 1.22 V, above the static D1, and
+the detectors meet their windows, gaps, mismatch and current at every corner and temperature
+with the hvt-share stack. Still missed in this run: the pump charges at 0.18 V/ms at ss, 0 C
+against 0.2, and the pass-on benches there do not see PASS within their 1.1 ms window; D2 fires
+about 0.2 V late on the typical ramp (its own lag row); D1's falling decision is slow, so at tt
+PASS does not clear within 300 us of pass-on and the release and restart rows miss; the switch's
+turn-off kick at ff is 0.13 to 0.18 V; the clock's edges take 9.6% of the period at ff, 70 C. The
+model's rows wait for the model. `signoff/pending` gives each open row with its best figure.
 
 The drawn core, `signoff run signoff/lizard_core.toml` (DRC zero in Magic and in the kit's
-KLayout deck, LVS matched with 192 devices and 7 ports, 6356 um2, capacitance-only extraction):
+KLayout deck, LVS matched with 232 devices and 7 ports, 10027 um2, capacitance-only extraction):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| D1 trip, high range, extracted core | at least 0.95, at most 1.35 | 1.4975 | V | ff temp=70 | 0.97249 | 1.4975 | missed |
+| D1 trip, high range, extracted core | at least 0.95, at most 1.35 | 1.2975 | V | ff temp=70 | 1.0675 | 1.2975 | met |
 
 ## Running
 

@@ -225,6 +225,24 @@ are counted on the vectors first, so no measurement asks for a rise not yet ther
 takes 1.0 min at tt, 2.1 min at ss and 1.0 min at ff (0.7 min at ff and 2.7 min at ss with the
 clock before this rework).
 
+**The leakage bench averaged before PASS had risen at ss, 0 C.** With the hvt-share detector the
+IP takes more than 200 us at ss, 0 C to pass on at the held level, and the bench's fixed window
+from 200 us found PASS low. Fix: the window is the last 50 us of the 150 us after PASS rises,
+and a run without a rise in 2 ms fails.
+
+**Pass-on and release runs stopped at their first point at ff.** Left to the operating point,
+the PASS latch came up set at ff, 70 C, 0.30 V with VSTART pre-charged below D1; the transient's
+stop on PASS fired at its first point and ngspice then failed to converge ("Too many iterations
+without convergence"), so no figure came out. Fix: the pre-charge sets the latch cleared
+(.ic on q and qb), as it is while the IP charges.
+
+**A pass-on run at ss, 70 C, 0.30 V stops without convergence at the pass-on.** In the whole run
+made after the pump's wells gained their kit diodes and the pre-charge set the latch, the
+high-range run there stopped with "Too many iterations without convergence" as PASS rose, so
+PASS is never seen high; the run made before both changes passed on there in 143 us. Which of
+the two changes it follows was not isolated. Open: the row passon_high_hot is pending as not
+measured there.
+
 ## Core logic
 
 **PASS undriven at power-up, switch half on.** During a cold start, with VSTART under 0.5 V, PASS
