@@ -11,5 +11,6 @@
 .ic v(xip.xpump.xstage5.flying_a)={vdd+(vpre-vdd)*4/6} v(xip.xpump.xstage5.flying_b)={vdd+(vpre-vdd)*5/6}
 .ic v(xip.xpump.xstage6.flying_a)={vdd+(vpre-vdd)*5/6} v(xip.xpump.xstage6.flying_b)={vpre}
 * the PASS latch cleared, as it is while the IP charges; left to the operating point, the latch
-* sometimes came up set at ff and the transient then failed to converge at its first point
+* came up set in some runs at ff and ss, and the transient then failed to converge at its first
+* point
 .ic v(xip.xcore.q)=0 v(xip.xcore.qb)={vpre}

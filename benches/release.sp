@@ -43,8 +43,8 @@ reset
 save v(xip.vstart) v(pass)
 stop when v(pass) > 0.3
 tran 0.05u 2m
-* The 200 nA load takes VSTART from D2 to 0 V in about 150 us, so a PASS still high 300 us after
-* pass-on reads as not cleared.
+* The 200 nA load draws VSTART down at about 10 V/ms, through D1 within tens of us of pass-on,
+* so a PASS still high 300 us after pass-on reads as not cleared.
 let tnow = time[length(time)-1]
 if tnow < 1.99m
   let tclear = tnow + 300u

@@ -26,9 +26,9 @@ XMdis disb DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 Xdisup1 disb VSTART VSTART VSTART detector_unit
 Xdisup2 disb VSTART VSTART VSTART detector_unit
 * disb follows VSTART up
-* Two units pass pA, while the drawn disb carries about 20 fF to VSS, so on the start-up ramp
-* disb lagged: the reset mask opened and the latch powered up set, and disb at mid-rail drew
-* crowbar current in its inverter. This pMOS, gate on VSTART and well on disb, is accumulated
+* Two units pass pA into disb's capacitance to VSS, so on a fast start-up ramp disb lagged: with
+* 17 fF of coupling it rode at 0.47 of VSTART in the typical cold start, the reset mask opened
+* and the latch was set early. This pMOS, gate on VSTART and well on disb, is accumulated
 * whenever disb lies below VSTART and couples about 70 fF of disb to it.
 XMdisfollow disb VSTART disb disb sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdhp dish disb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
