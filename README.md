@@ -16,9 +16,10 @@ Converter by Capacitor Pass-On Scheme and VTH-Tuned Oscillator With Fixed Charge
 that an off pMOS bank pulls down, and the trip is set by the ratio of the off current to the on
 current. Here the stack is two shares of twelve pfet_01v8_hvt units (W 1, L 1; the low range
 shorts the top share) and the off banks are counts of one pfet_01v8 unit (W 0.55, L 0.18), 16
-for D1 and 56 for D2. A unit stack of one flavour gives a trip of N n kT/q ln K that rose from
-0.97 V at 0 C to 1.50 V at 70 C; the hvt share holds about 0.5 V at the bank's current at every
-corner and temperature, which keeps D1 inside its windows from 0 to 70 C. VX is compared with
+for D1 and 56 for D2. The first cut's stack of one unit flavour gave a trip of N n kT/q ln K
+that spread from 0.97 V (tt, 0 C) to 1.50 V (ff, 70 C); in the gm/ID tables the hvt share holds
+about 0.5 V at the bank's current at every corner and temperature, which keeps D1 inside its
+windows from 0 to 70 C. VX is compared with
 sixteen nMOS of the comparator's own kind at VGS = 0 through a pMOS mirror, so the comparator's
 threshold tracks its own leakage.
 
