@@ -36,7 +36,7 @@ def run(bench, corner):
     lines = result.stdout.splitlines()
     figures = [line for line in lines if line.startswith(f"{bench} {corner}")]
     rows = [line for line in lines if line.startswith("row ")]
-    missed = [line for line in rows if not re.search(r"^row \S+, met ", line)]
+    missed = [line for line in rows if not re.search(r"^row \S+, met[ :]", line)]
     failed = result.returncode != 0 or not figures or any(
         "found nothing" in line or "error" in line.lower() for line in figures)
     if not figures:

@@ -243,6 +243,11 @@ PASS is never seen high; the run made before both changes passed on there in 143
 the two changes it follows was not isolated. Open: the row passon_high_hot is pending as not
 measured there.
 
+**The crossing table judged every detect run failed.** Rows of the drawn core alone print "met:"
+with no qualifier, and tools/crossings.py took only "met " (as in "met on the schematic") for a
+met row, so every detect run read as failed; the earlier table's "2 of 36 runs held" counted
+this way. Fix: "met" followed by a space or a colon; the detect runs were run again.
+
 ## Core logic
 
 **PASS undriven at power-up, switch half on.** During a cold start, with VSTART under 0.5 V, PASS
