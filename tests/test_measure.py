@@ -69,10 +69,10 @@ def test_state_levels_ignore_a_short_kick_past_a_rail():
     signal = np.array([0, 0, 0.3, 0.3, 0, -0.05, -0.05, 0, 0, 0.3, 0.3])
     low, high = measure.state_levels(time, signal)
     assert (low, high) == approx((0.0, 0.3))
-    # the fall from 0.3 V to 0 V takes 0.4 us, so 10 to 90% is 0.32 us; a 10% level taken from
-    # the -0.05 V dip would be reached only inside the kick
-    falls = measure.edge_times(time, signal, low, high)
-    assert falls == approx([0.32e-6, 0.32e-6, 0.32e-6])
+    # each of the two rises and the fall takes 0.4 us, so 10 to 90% is 0.32 us; a 10% level taken
+    # from the -0.05 V dip would be reached only inside the kick, after the fall has ended
+    edges = measure.edge_times(time, signal, low, high)
+    assert edges == approx([0.32e-6, 0.32e-6, 0.32e-6])
 
 
 def test_state_levels_unequal_plateaus_in_both_orders():

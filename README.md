@@ -77,7 +77,7 @@ with a discharged 1 nF rail behind it.
 ## Results
 
 Every figure below comes from one run of the project's test command (`make test`, as CI runs
-it) on a clean clone, on 8 cores: `signoff run signoff/lizard_start.toml` and `signoff run
+it) on a clean clone of commit 5c374b1, on 8 cores, on 2026-12-21 (23 min 37 s): `signoff run signoff/lizard_start.toml` and `signoff run
 signoff/lizard_core.toml`. The tables are the command's own `spec/table.md`, copied here. Every
 bench simulates the core's extracted netlist. Rows of the core alone read "met" or "missed" with
 no qualifier: they come from the extracted layout. Rows whose benches also hold the ring, clkgen
