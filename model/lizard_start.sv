@@ -1,7 +1,8 @@
 // lizard-start behavioural model
 `timescale 1ns / 1ps
-// Real-number view of the IP, one equation per block, advanced every STEP ns. Its parameters come
-// from block simulations at one corner, read from a file of "name value" lines.
+// Real-number view of the IP up to pass-on, one equation per block, advanced every STEP ns. Its
+// parameters come from block simulations at one corner, read from a file of "name value" lines.
+// The latch is taken to work from any VSTART above 0: below D1 it is held clear anyway.
 
 module lizard_start #(
     parameter string PARAMS = "model_params.txt",
@@ -21,8 +22,6 @@ module lizard_start #(
     real pump_rout;      // pump output resistance on the clock f_osc, ohm
     real c_out;          // COUT, F
     real i_detect;       // D1 and D2 together below the trigger, A
-    real i_sink;         // load on VOUT once passed on, A
-    real v_alive;        // VSTART at which the latch starts to work, V
     real d1_rise_high, d1_fall_high, d2_high;   // trips, high range, V
     real d1_rise_low, d1_fall_low, d2_low;      // trips, low range, V
 
@@ -51,8 +50,6 @@ module lizard_start #(
         pump_rout = value_of("pump_rout_ohm");
         c_out = value_of("c_out_f");
         i_detect = value_of("i_detect_a");
-        i_sink = value_of("i_sink_a");
-        v_alive = value_of("v_alive_v");
         d1_rise_high = value_of("d1_rise_high_v");
         d1_fall_high = value_of("d1_fall_high_v");
         d2_high = value_of("d2_high_v");
@@ -95,10 +92,10 @@ module lizard_start #(
         if (!vin_on || stop) f_ring = 0.0;
         else if ($realtime * 1e-9 - t_on < t_boost) f_ring = f_vin;
         else f_ring = f_osc;
-        i_in = pump_current(vstart, f_ring) - i_detect - (pass ? i_sink : 0.0);
+        i_in = pump_current(vstart, f_ring) - i_detect;
         vstart = vstart + i_in * STEP * 1e-9 / c_out;
         if (vstart < 0.0) vstart = 0.0;
-        alive = vstart >= v_alive;
+        alive = vstart > 0.0;
         d1 = d1 ? vstart >= d1_fall : vstart >= d1_rise;
         d2 = vstart >= d2_trip;
     end
