@@ -4,19 +4,42 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff coldstart gmid crossings layout layout-png
+.PHONY: test pytest signoff model logic coldstart gmid crossings layout layout-png datasheet
 
-# the project's test command: measurement tests, the core's layout, then every sign-off configuration
+# the project's test command: measurement tests, the model and the core's layout, then every
+# sign-off configuration (its model and logic benches run the builds below)
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# the real-number model, run by the model bench at each corner
+VERILATOR_FLAGS = --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
+MODEL_SOURCES = model/lizard_control.sv model/lizard_start.sv model/lizard_start_tb.sv
+
+model: build/model/Vlizard_start_tb
+
+build/model/Vlizard_start_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module lizard_start_tb -Mdir build/model/obj \
+	    -o ../Vlizard_start_tb $(MODEL_SOURCES) >build/model/verilator.log 2>&1 \
+	    || { cat build/model/verilator.log; exit 1; }
+
+# the control's self-checking bench and its power-up test, in Icarus
+LOGIC_SOURCES = model/lizard_control.sv
+
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/control_tb $(LOGIC_SOURCES) model/lizard_control_tb.sv
+	iverilog -g2012 -Wall -o build/logic/control_powerup $(LOGIC_SOURCES) model/lizard_control_powerup.sv
+	vvp -n build/logic/control_tb
+	vvp -n build/logic/control_powerup
 
 # the main job: the whole cold start at typical, with its figures
 coldstart:

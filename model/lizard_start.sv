@@ -3,10 +3,16 @@
 // Real-number view of the IP up to pass-on, one equation per block, advanced every STEP ns. Its
 // parameters come from block simulations at one corner, read from a file of "name value" lines.
 // The latch is taken to work from any VSTART above 0: below D1 it is held clear anyway.
+//
+// The pump is its Thevenin source (Voc, Rout at the clock f_osc) spread over its N stages: each
+// stage adds (Voc - VIN)/N through Rout/N, and each tap carries one stage's flying capacitance.
+// Held still it gives (Voc - V)/Rout, the transistors' line; while VSTART rises, the taps' charge
+// is drawn too, which slows a cold start.
 
 module lizard_start #(
     parameter string PARAMS = "model_params.txt",
-    parameter int    STEP = 100             // ns
+    parameter int    STEP = 100,            // ns
+    parameter int    MAX_STAGES = 16
 ) (
     input  logic range_high,                // RANGE strapped to VIN
     input  logic disabled,                  // DISABLE driven high by the boost converter
@@ -20,6 +26,9 @@ module lizard_start #(
     real t_boost;        // time from VIN to VBOOST settled, s
     real pump_voc;       // pump open-circuit voltage on the clock f_osc, V
     real pump_rout;      // pump output resistance on the clock f_osc, ohm
+    int  stages;         // pump stages
+    real c_stage;        // one stage's flying capacitance, F
+    real vin;            // VIN, V
     real c_out;          // COUT, F
     real i_detect;       // D1 and D2 together below the trigger, A
     real d1_rise_high, d1_fall_high, d2_high;   // trips, high range, V
@@ -48,6 +57,13 @@ module lizard_start #(
         t_boost = value_of("t_boost_s");
         pump_voc = value_of("pump_voc_v");
         pump_rout = value_of("pump_rout_ohm");
+        stages = int'(value_of("pump_stages"));
+        c_stage = value_of("pump_stage_c_f");
+        vin = value_of("vin_v");
+        if (stages < 1 || stages > MAX_STAGES) $fatal(1, "model: %0d pump stages", stages);
+        if (STEP * 1e-9 > 0.2 * pump_rout / stages * c_stage)
+            $fatal(1, "model: a step of %0d ns is too coarse for a stage time constant of %g s",
+                   STEP, pump_rout / stages * c_stage);
         c_out = value_of("c_out_f");
         i_detect = value_of("i_detect_a");
         d1_rise_high = value_of("d1_rise_high_v");
@@ -58,10 +74,16 @@ module lizard_start #(
         d2_low = value_of("d2_low_v");
     end
 
-    // pump: a Thevenin source whose resistance scales with the clock, Rout = Rout(f_osc) f_osc / f
+    // pump held at v: the Thevenin line, whose resistance scales with the clock, Rout f_osc / f
     function automatic real pump_current(real v, real f);
         if (f <= 0.0) return 0.0;            // stopped: the isolator cuts the pump off COUT
         return (pump_voc - v) / (pump_rout * f_osc / f);
+    endfunction
+
+    // pump stage j, from tap j-1 to tap j
+    function automatic real stage_current(real v_in, real v_out, real f);
+        if (f <= 0.0) return 0.0;
+        return (v_in + (pump_voc - vin) / stages - v_out) / (pump_rout / stages * f_osc / f);
     endfunction
 
     // detectors: static trips; D1 falls at its own, lower, level
@@ -77,10 +99,13 @@ module lizard_start #(
         .alive(alive), .d1(d1), .d2(d2), .disabled(disabled), .pass(pass), .stop(stop)
     );
 
-    // COUT
+    // taps of the pump, 0 (VIN) to stages (VSTART); COUT carries half the last stage
+    real tap [0:MAX_STAGES];
+    real i_stage [1:MAX_STAGES];
     real t_on, f_ring, i_in;
     initial begin
         vstart = 0.0;
+        foreach (tap[j]) tap[j] = 0.0;
         t_on = -1.0;
         d1 = 1'b0;
         d2 = 1'b0;
@@ -92,8 +117,12 @@ module lizard_start #(
         if (!vin_on || stop) f_ring = 0.0;
         else if ($realtime * 1e-9 - t_on < t_boost) f_ring = f_vin;
         else f_ring = f_osc;
-        i_in = pump_current(vstart, f_ring) - i_detect;
-        vstart = vstart + i_in * STEP * 1e-9 / c_out;
+        tap[0] = vin_on ? vin : 0.0;
+        tap[stages] = vstart;
+        for (int j = 1; j <= stages; j++) i_stage[j] = stage_current(tap[j-1], tap[j], f_ring);
+        for (int j = 1; j < stages; j++) tap[j] = tap[j] + (i_stage[j] - i_stage[j+1]) * STEP * 1e-9 / c_stage;
+        i_in = i_stage[stages] - i_detect;
+        vstart = vstart + i_in * STEP * 1e-9 / (c_out + c_stage / 2.0);
         if (vstart < 0.0) vstart = 0.0;
         alive = vstart > 0.0;
         d1 = d1 ? vstart >= d1_fall : vstart >= d1_rise;

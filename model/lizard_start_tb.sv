@@ -15,6 +15,18 @@ module lizard_start_tb;
         #10_000 vin_on = 1'b1;
     end
 
+    // waveform for the datasheet, every microsecond
+    int wave;
+    initial begin
+        wave = $fopen("model_wave.txt", "w");
+        if (wave == 0) $fatal(1, "model: cannot write model_wave.txt");
+        $fwrite(wave, "time_s vstart_v pass\n");
+        forever begin
+            $fwrite(wave, "%e %e %0d\n", $realtime * 1e-9, vstart, pass);
+            #1_000;
+        end
+    end
+
     // the model's pump current at half the trigger, on the settled clock
     initial begin
         #1;
@@ -28,12 +40,14 @@ module lizard_start_tb;
                 t_pass = ($realtime - 10_000) * 1e-6;
                 $display("t_pass_ms = %g", t_pass);
                 $display("vstart_at_pass_v = %g", vstart);
+                #50_000;
             end
             begin
-                #20_000_000;
-                $display("model: no pass-on within 20 ms");
+                #50_000_000;
+                $display("model: no pass-on within 50 ms");
             end
         join_any
+        $fclose(wave);
         $finish;
     end
 endmodule

@@ -79,3 +79,37 @@ def test_bench_outside_the_sign_off_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 2
     assert "not set" in capsys.readouterr().err
+
+
+CELLS = ROOT / "tests" / "cases" / "model" / "pump_cells.sp"
+
+
+def test_pump_stages_counts_the_pump_only():
+    # three stages in the pump; the ring's and the stage's own lines are not counted
+    assert model_bench.pump_stages(CELLS.read_text(), "cells") == 3
+
+
+def test_pump_without_stages_fails():
+    text = ".subckt pump VIN CK CKB HOLD VSTART VSS\nxisolate a b c d pfet\n.ends pump\n"
+    with pytest.raises(model_bench.BenchError, match="no pump_stage instance"):
+        model_bench.pump_stages(text, "cells")
+
+
+def test_stage_capacitors_are_the_stage_mims_across_the_ramp():
+    lines = model_bench.stage_capacitors(CELLS.read_text(), "cells")
+    assert lines == ["xcap_a1 ramp 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28",
+                     "xcap_b1 ramp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20"]
+
+
+def test_subckt_twice_or_unended_fails():
+    with pytest.raises(model_bench.BenchError, match="2 definitions"):
+        model_bench.subckt_lines(".subckt pump a\n.ends\n.subckt pump a\n.ends\n", "pump", "cells")
+    with pytest.raises(model_bench.BenchError, match="has no .ends"):
+        model_bench.subckt_lines(".subckt pump a\nx1 a b c\n", "pump", "cells")
+
+
+def test_capacitance_deck_prints_c_f():
+    deck = model_bench.capacitance_deck(["xc ramp 0 cap w=1 l=1"])
+    assert "Vramp ramp 0 pwl(0 0 1u 1)" in deck
+    assert "xc ramp 0 cap w=1 l=1" in deck
+    assert 'echo "c_f = $&c_f"' in deck

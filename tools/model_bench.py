@@ -65,6 +65,56 @@ def cout_lines(top):
     return lines
 
 
+def subckt_lines(text, name, source):
+    """The lines of one .subckt in a netlist, without its .subckt and .ends lines."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"^\.subckt\s+{re.escape(name)}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise BenchError(f"{source}: {len(starts)} definitions of .subckt {name}, expected one")
+    for index in range(starts[0] + 1, len(lines)):
+        if re.match(r"^\.ends\b", lines[index], re.IGNORECASE):
+            return lines[starts[0] + 1:index]
+    raise BenchError(f"{source}: .subckt {name} has no .ends")
+
+
+def pump_stages(text, source):
+    """Number of pump_stage instances in the pump."""
+    count = sum(1 for line in subckt_lines(text, "pump", source)
+                if re.match(r"^x\S+\s.*\spump_stage\s*$", line, re.IGNORECASE))
+    if count == 0:
+        raise BenchError(f"{source}: the pump has no pump_stage instance")
+    return count
+
+
+def stage_capacitors(text, source):
+    """The pump stage's MIM capacitors, each rewritten across the nodes 'ramp' and 0."""
+    lines = []
+    for line in subckt_lines(text, "pump_stage", source):
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("x") and "cap_mim" in fields[3]:
+            lines.append(" ".join([fields[0], "ramp", "0"] + fields[3:]))
+    if not lines:
+        raise BenchError(f"{source}: the pump stage has no MIM capacitor")
+    return lines
+
+
+def capacitance_deck(lines):
+    """A deck that ramps the node 'ramp' at 1 V/us across the given capacitors and prints c_f."""
+    caps = "\n".join(lines)
+    return f"""Vramp ramp 0 pwl(0 0 1u 1)
+{caps}
+.control
+set num_threads=1
+tran 1n 1u
+meas tran i_ramp avg i(vramp) from=0.2u to=0.8u
+let c_f = -i_ramp/1e6
+echo "c_f = $&c_f"
+.endc
+.end
+"""
+
+
 def ngspice(name, body, directory, header, netlist):
     """Run one deck with the sign-off's header and netlist; its log, or an error if it failed."""
     deck = directory / f"{name}.sp"
@@ -96,19 +146,12 @@ def run(directory, header, netlist, vdd):
                    ["f_osc_hz", "f_vin_hz", "t_boost_s", "i_low_a", "i_middle_a", "i_high_a"], "pump_points")
     voc, rout = thevenin(v_low, pump["i_low_a"], v_high, pump["i_high_a"])
 
-    # COUT, from a 1 V/us ramp across the top level's capacitors
-    caps = "\n".join(re.sub(r"\bVSS\b", "0", line) for line in cout_lines(ROOT / "design" / "lizard_start.sp"))
-    body = f"""Vramp vstart 0 pwl(0 0 1u 1)
-{caps}
-.control
-tran 1n 1u
-meas tran i_ramp avg i(vramp) from=0.2u to=0.8u
-let c_out = -i_ramp/1e6
-echo "c_out_f = $&c_out"
-.endc
-.end
-"""
-    cout = printed(ngspice("cout", body, directory, header, netlist), ["c_out_f"], "cout")
+    # COUT, and the pump's flying capacitance per stage, from a 1 V/us ramp
+    cout_caps = [re.sub(r"\bvstart\s+VSS\b", "ramp 0", line) for line in cout_lines(ROOT / "design" / "lizard_start.sp")]
+    cout = printed(ngspice("cout", capacitance_deck(cout_caps), directory, header, netlist), ["c_f"], "cout")
+    cells = pathlib.Path(netlist).read_text()
+    stage = printed(ngspice("stage_caps", capacitance_deck(stage_capacitors(cells, netlist)), directory, header, netlist),
+                    ["c_f"], "stage_caps")
 
     parameters = {
         "f_osc_hz": pump["f_osc_hz"],
@@ -116,7 +159,10 @@ echo "c_out_f = $&c_out"
         "t_boost_s": pump["t_boost_s"],
         "pump_voc_v": voc,
         "pump_rout_ohm": rout,
-        "c_out_f": cout["c_out_f"],
+        "pump_stages": pump_stages(cells, netlist),
+        "pump_stage_c_f": stage["c_f"],
+        "vin_v": vdd,
+        "c_out_f": cout["c_f"],
         **{name: trips[name] for name in ("i_detect_a", "d1_rise_high_v", "d1_fall_high_v", "d2_high_v",
                                            "d1_rise_low_v", "d1_fall_low_v", "d2_low_v")},
     }
