@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff coldstart gmid crossings layout layout-png
+.PHONY: test pytest signoff coldstart gmid crossings layout layout-png datasheet
 
 # the project's test command: measurement tests, the core's layout, then every sign-off configuration
 test: pytest signoff
@@ -44,3 +44,12 @@ layout:
 # picture of the core's layout for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# datasheet plots and results table from a sign-off run; a run without the model bench needs
+# DATASHEET_FLAGS=--allow-missing-model
+DATASHEET_RUN ?= build/signoff/lizard_start
+DATASHEET_LABEL ?= sign-off run with commit $(shell git rev-parse --short HEAD) checked out
+DATASHEET_FLAGS ?=
+
+datasheet: layout-png
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" --table doc/results_table.md $(DATASHEET_FLAGS)
