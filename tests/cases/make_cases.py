@@ -16,6 +16,8 @@ import sys
 
 import numpy as np
 
+from make_datasheet_cases import make_datasheet
+
 HERE = pathlib.Path(__file__).resolve().parent
 US = 1e-6
 NA = 1e-9
@@ -387,6 +389,7 @@ MAKERS = {
     "handover": make_handover,
     "release": make_release,
     "leakage": make_leakage,
+    "datasheet": make_datasheet,
 }
 
 

@@ -1,0 +1,3 @@
+* run at ff, 0.3 V, 70 C
+.temp 70
+.include cells.spice

@@ -1,0 +1,3 @@
+* run at tt, 0.3 V, 27 C
+.temp 27
+.include cells.spice

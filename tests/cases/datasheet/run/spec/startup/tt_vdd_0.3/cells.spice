@@ -1,0 +1,7 @@
+* The cells of bench startup
+* core, extracted by Magic
+.subckt core VSTART PASS VSS
+.ends
+* ring
+.subckt ring VIN OSC VSS
+.ends
