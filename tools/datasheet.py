@@ -490,8 +490,10 @@ def results_table(run, config, pending, label):
         "",
         "Every row of the specification and every row the project adds, as the sign-off run left them.",
         "Typical is the tt value at the row's first point; worst is the value nearest its limit over every point.",
-        "Source names the netlists of the row's bench: the core is drawn and extracted, the ring, clock",
-        "drivers (clkgen) and pump are schematics, and the model rows come from the model bench.",
+        "Source names the netlists of the row's bench, from the cells of its runs: the core is drawn and",
+        "extracted, the ring, clock drivers (clkgen) and pump are schematics, and the model rows come from",
+        "the model bench. The run's values.csv calls a bench whose cells are all as configured (here the core",
+        "alone, extracted) 'configured', and one that holds any cell from its schematic 'schematic'.",
     ]
     for origin, heading in (("specification", "Specification"), ("project", "The project's own rows")):
         lines += ["", f"## {heading}", "",
