@@ -3,10 +3,12 @@
 
 import argparse
 import csv
+import json
 import math
 import pathlib
 import re
 import sys
+import textwrap
 import tomllib
 
 import numpy as np
@@ -29,6 +31,7 @@ SMOOTHING = 20e-6
 DETAIL = 15e-6
 # the detect benches sweep VSTART in 5 mV steps, so the trips fall on a 5 mV grid
 BIN = 5e-3
+FOOTER_WIDTH = 150
 
 
 class DatasheetError(Exception):
@@ -243,7 +246,6 @@ def read_pending(path, name):
 
 def read_report(path):
     """Status of each spec item in report.json, or nothing when the run left none."""
-    import json
     if not path.is_file():
         return {}
     try:
@@ -494,6 +496,8 @@ def results_table(run, config, pending, label):
         "extracted, the ring, clock drivers (clkgen) and pump are schematics, and the model rows come from",
         "the model bench. The run's values.csv calls a bench whose cells are all as configured (here the core",
         "alone, extracted) 'configured', and one that holds any cell from its schematic 'schematic'.",
+        "The run keeps no value of a row when any of its runs gave none, so such a row reads 'not measured'",
+        "even where its other points ran; its pending reason says where.",
     ]
     for origin, heading in (("specification", "Specification"), ("project", "The project's own rows")):
         lines += ["", f"## {heading}", "",
@@ -515,8 +519,10 @@ def new_figure(rows, columns, height):
 def save(fig, path, source, label):
     """The footer, then the PNG at 100 dpi."""
     import matplotlib.pyplot as plt
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.text(0.01, 0.012, f"Data: {source}. Run: {label}.", fontsize=7, color="0.3")
+    footer = textwrap.wrap(f"Data: {source}. Run: {label}.", FOOTER_WIDTH)
+    height = fig.get_figheight()
+    fig.tight_layout(rect=(0, (0.08 + 0.12 * len(footer)) / height, 1, 1))
+    fig.text(0.01, 0.05 / height, "\n".join(footer), fontsize=7, color="0.3")
     fig.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(fig)
     print(f"wrote {path}")
@@ -669,12 +675,14 @@ def main(arguments=None):
     # plots
     out.mkdir(parents=True, exist_ok=True)
     if not options.no_plots:
-        plot_detectors(trips, config["rows"], out / "detector_temperature.png", detector_source, options.label)
-        plot_mismatch(samples, out / "d1_mismatch.png", detector_source, options.label)
-        coldstart_source = "transistors, " + transistors[0][3]
-        coldstart_source += "; model curves absent: this run has no model bench" if model_missing else "; dashed: model"
+        plot_detectors(trips, config["rows"], out / "detector_temperature.png",
+                       f"{detector_source}, benches detect_low and detect_high", options.label)
+        plot_mismatch(samples, out / "d1_mismatch.png",
+                      f"{detector_source}, mismatch samples of detect_low and detect_high", options.label)
+        coldstart_source = f"transistors, bench coldstart ({transistors[0][3]})"
+        coldstart_source += "; model curves absent: this run has no model bench" if model_missing else "; dashed: model bench"
         plot_coldstart(transistors, model, out / "cold_start.png", coldstart_source, options.label)
-        plot_input_current(current, out / "input_current.png", current["source"], options.label)
+        plot_input_current(current, out / "input_current.png", f"bench startup ({current['source']})", options.label)
 
     # table
     table_path.parent.mkdir(parents=True, exist_ok=True)
