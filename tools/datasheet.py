@@ -13,6 +13,8 @@ import tomllib
 
 import numpy as np
 
+# the measure module, without leaving compiled files in tools/
+sys.dont_write_bytecode = True
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
