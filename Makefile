@@ -67,3 +67,12 @@ layout:
 # picture of the core's layout for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# datasheet plots and results table from a sign-off run; a run without the model bench needs
+# DATASHEET_FLAGS=--allow-missing-model
+DATASHEET_RUN ?= build/signoff/lizard_start
+DATASHEET_LABEL ?= sign-off run with commit $(shell git rev-parse --short HEAD) checked out
+DATASHEET_FLAGS ?=
+
+datasheet: layout-png
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" --table doc/results_table.md $(DATASHEET_FLAGS)
