@@ -414,7 +414,6 @@ PLOTS = ["detector_temperature.png", "d1_mismatch.png", "cold_start.png", "input
 
 @pytest.mark.parametrize("model", [True, False], ids=["model", "no_model"])
 def test_plots(run, tmp_path, capsys, model):
-    pytest.importorskip("matplotlib")
     if not model:
         shutil.rmtree(run / "spec" / "model")
     out_folder = tmp_path / "doc"
