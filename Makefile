@@ -31,14 +31,16 @@ build/model/Vlizard_start_tb: $(MODEL_SOURCES)
 	    -o ../Vlizard_start_tb $(MODEL_SOURCES) >build/model/verilator.log 2>&1 \
 	    || { cat build/model/verilator.log; exit 1; }
 
-# the control's self-checking bench and its power-up test, in Icarus
-LOGIC_SOURCES = model/lizard_control.sv
-
+# the control's self-checking benches (alone, and in the model for RANGE, the sag and the
+# restart) and its power-up test, in Icarus
 logic:
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/control_tb $(LOGIC_SOURCES) model/lizard_control_tb.sv
-	iverilog -g2012 -Wall -o build/logic/control_powerup $(LOGIC_SOURCES) model/lizard_control_powerup.sv
+	iverilog -g2012 -Wall -o build/logic/control_tb model/lizard_control.sv model/lizard_control_tb.sv
+	iverilog -g2012 -Wall -o build/logic/control_powerup model/lizard_control.sv model/lizard_control_powerup.sv
+	iverilog -g2012 -Wall -o build/logic/model_tb model/lizard_control.sv model/lizard_start.sv \
+	    model/lizard_start_logic_tb.sv
 	vvp -n build/logic/control_tb
+	vvp -n build/logic/model_tb
 	vvp -n build/logic/control_powerup
 
 # the main job: the whole cold start at typical, with its figures

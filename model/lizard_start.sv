@@ -17,6 +17,7 @@ module lizard_start #(
     input  logic range_high,                // RANGE strapped to VIN
     input  logic disabled,                  // DISABLE driven high by the boost converter
     input  logic vin_on,                    // the harvester connected
+    input  real  i_load,                    // VOUT's load, drawn from VSTART while PASS is high, A
     output real  vstart,
     output logic pass
 );
@@ -89,7 +90,7 @@ module lizard_start #(
     // detectors: static trips; D1 falls at its own, lower, level
     logic d1, d2, alive, stop;
     real d1_rise, d1_fall, d2_trip;
-    always_comb begin
+    always @* begin
         d1_rise = range_high ? d1_rise_high : d1_rise_low;
         d1_fall = range_high ? d1_fall_high : d1_fall_low;
         d2_trip = range_high ? d2_high : d2_low;
@@ -121,7 +122,7 @@ module lizard_start #(
         tap[stages] = vstart;
         for (int j = 1; j <= stages; j++) i_stage[j] = stage_current(tap[j-1], tap[j], f_ring);
         for (int j = 1; j < stages; j++) tap[j] = tap[j] + (i_stage[j] - i_stage[j+1]) * STEP * 1e-9 / c_stage;
-        i_in = i_stage[stages] - i_detect;
+        i_in = i_stage[stages] - i_detect - (pass ? i_load : 0.0);
         vstart = vstart + i_in * STEP * 1e-9 / (c_out + c_stage / 2.0);
         if (vstart < 0.0) vstart = 0.0;
         alive = vstart > 0.0;

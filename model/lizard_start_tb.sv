@@ -8,7 +8,8 @@ module lizard_start_tb;
     real t_pass;
 
     lizard_start #(.PARAMS("model_params.txt")) dut (
-        .range_high(range_high), .disabled(disabled), .vin_on(vin_on), .vstart(vstart), .pass(pass)
+        .range_high(range_high), .disabled(disabled), .vin_on(vin_on), .i_load(0.0), .vstart(vstart),
+        .pass(pass)
     );
 
     initial begin
