@@ -70,11 +70,13 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
-# datasheet plots and results table from a sign-off run; a run without the model bench needs
-# DATASHEET_FLAGS=--allow-missing-model
+# datasheet plots and results table from a sign-off run, named by DATASHEET_LABEL (for example
+# DATASHEET_LABEL="sign-off run of commit abc1234 on 2026-12-21"); a run without the model
+# bench needs DATASHEET_FLAGS=--allow-missing-model
 DATASHEET_RUN ?= build/signoff/lizard_start
-DATASHEET_LABEL ?= sign-off run with commit $(shell git rev-parse --short HEAD) checked out
+DATASHEET_LABEL ?=
 DATASHEET_FLAGS ?=
 
 datasheet: layout-png
-	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" --table doc/results_table.md $(DATASHEET_FLAGS)
+	@test -n "$(DATASHEET_LABEL)" || { echo "datasheet: set DATASHEET_LABEL to name the sign-off run" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" --datasheet doc/datasheet.md $(DATASHEET_FLAGS)
