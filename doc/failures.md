@@ -445,3 +445,18 @@ n-wells (ps2dn), the pMOS n-wells and the isolator's n-well (pd2nw, standing in 
 to substrate diode, which the combined models lack) carry the kit's diodes, and the start-up
 bench runs with them at tt, ss and ff. Cost: VSTART at 2 ms at ss, 0 C fell from 0.373 to 0.366 V
 (0.188 to 0.184 V/ms) and the clock edge rose by 0.1 to 0.5 points of the period.
+
+## Model
+
+**A lone Thevenin source into COUT ran the cold start fast.** The first model fed COUT from the
+pump's Thevenin line ((Voc - V)/Rout, fitted through a quarter and all of D2 on the real clock)
+and passed on at 0.287 ms at tt, 0.30 V (`signoff sim signoff/lizard_start.toml model --corner
+tt --samples 0`), against 0.469 ms for the transistors' cold start (bench coldstart, clean-clone
+CI run of commit 9067aad). At ff, 70 C it gave 0.091 ms against 0.139 ms (`signoff sim
+signoff/lizard_start.toml coldstart --corner ff --samples 0`). Cause: while VSTART rises, every
+tap of the pump rises with it, and the stages' flying capacitors take their charge from the same
+current; from the cold start's slope the transistors' current into COUT ran at about half the
+line's above 0.8 V. Fix: the model spreads the same Voc and Rout over the pump's six stages, each
+tap carrying one stage's flying capacitance (measured from the netlist in the same bench). Held
+still it is the same line, so the agreement figure is unchanged (6.9% at tt); the cold start now
+takes 0.441 ms at tt and 0.138 ms at ff, 70 C (model bench, same commands).
