@@ -193,6 +193,15 @@ def test_handover(capsys, case, held):
     assert figures(capsys, "handover", case) == {"pass_held": held}
 
 
+@pytest.mark.parametrize("case, expected", [
+    ("collapse/normal", {"restarted": 1, "release_over_vin_v": approx(0.1)}),
+    ("collapse/no_ring", {"restarted": 0, "release_over_vin_v": approx(0.1)}),
+    ("collapse/held", {"restarted": 0}),
+])
+def test_collapse(capsys, case, expected):
+    assert figures(capsys, "collapse", case) == expected
+
+
 # command runs
 
 FAILURES = [
@@ -222,9 +231,11 @@ FAILURES = [
     ("release", "release/above_d1", "never falls through the static D1"),
     ("leakage", "leakage/not_passed", "PASS is not high at 0.00025 s"),
     ("leakage", "leakage/few_points", "fewer than 2 points"),
+    ("collapse", "collapse/no_level", "no level t_gone"),
+    ("collapse", "collapse/not_held", "the hand-over did not hold"),
 ]
 COLUMNS = {"detect": "isense", "startup": "ckb", "passon": "osc", "coldstart": "vout", "disabled": "iin", "handover": "pass",
-           "release": "pass", "leakage": "icore"}
+           "release": "pass", "leakage": "icore", "collapse": "osc"}
 for kind in [kind for kind in measure.KINDS if kind != "vmax"]:
     FAILURES.append((kind, f"{kind}/garbled", "line 10 holds a field that is not a number"))
     message = f"no column '{COLUMNS[kind]}'" if kind in COLUMNS else "first column is 'time_'"
@@ -247,6 +258,8 @@ MISSING = [
     ("release", "levels.txt"),
     ("leakage", "leakage.txt"),
     ("leakage", "levels.txt"),
+    ("collapse", "collapse.txt"),
+    ("collapse", "levels.txt"),
 ]
 
 

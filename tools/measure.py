@@ -520,6 +520,34 @@ def handover(directory):
     return [("pass_held", int(held))]
 
 
+def collapse(directory):
+    """Restart after the boost rail, holding PASS through DISABLE, falls away to 0 V.
+
+    PASS must fall after the rail starts to fall, with VSTART still above 0.1 V so that the latch
+    decided it, and the oscillator must then cross VIN/2 upward at least 3 times.
+    """
+    table = read_table(directory / "collapse.txt", ["time", "vstart", "pass", "disable", "vin", "osc"])
+    levels = read_levels(directory / "levels.txt", ["t_fall", "t_gone"])
+    time, vstart = table["time"], table["vstart"]
+    start = levels["t_fall"]
+    check_inside(time, start, "t_fall")
+    check_inside(time, levels["t_gone"], "t_gone")
+    if np.interp(start, time, table["pass"]) <= np.interp(start, time, vstart) / 2:
+        raise MeasureError(f"PASS is not high at t_fall = {start:g} s: the hand-over did not hold")
+    fall = pass_fall(table, start)
+    if fall is None or np.interp(fall, time, vstart) <= PASS_MIN_VSTART:
+        note("PASS does not fall while VSTART is above 0.1 V")
+        return [("restarted", 0)]
+    after = time >= fall
+    rises = crossings(time[after], table["osc"][after] - table["vin"][after] / 2, 1)
+    over = np.interp(fall, time, table["disable"]) - np.interp(fall, time, table["vin"])
+    note(f"PASS falls at {fall:g} s, DISABLE {over:+.3f} V from VIN; the oscillator rises {len(rises)} times after")
+    return [
+        ("restarted", int(len(rises) >= 3)),
+        ("release_over_vin_v", over),
+    ]
+
+
 KINDS = {
     "detect": detect,
     "startup": startup,
@@ -530,6 +558,7 @@ KINDS = {
     "handover": handover,
     "release": release,
     "leakage": leakage,
+    "collapse": collapse,
 }
 
 
