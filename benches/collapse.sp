@@ -1,7 +1,7 @@
 lizard-start boost rail collapse after hand-over, high range
 .include ../design/lizard_start.sp
 .include load.sp
-.param vpre=0.5 vinlevel=0 tconnect=1 tfall=1
+.param vpre=0.5 vinlevel=0 tconnect=1 tfall=2
 .param tramp=100u
 .csparam vinset={vdd}
 
