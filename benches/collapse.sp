@@ -41,6 +41,7 @@ save v(xreference.d1) v(sense)
 dc vsense 0.2 1.8 0.01
 let half = v(sense)/2
 meas dc d1_static when v(xreference.d1)=half rise=1 from=0.2
+set d1_static_value = $&d1_static
 let vstart0 = d1_static - 0.05
 alterparam vpre = $&vstart0
 alterparam vinlevel = $&vinset
@@ -68,6 +69,7 @@ if tnow < 1.09m
   tran 0.1u $tend_value
   echo "t_fall $tfall_value" > levels.txt
   echo "t_gone $tgone_value" >> levels.txt
+  echo "d1_static_v $d1_static_value" >> levels.txt
 end
 let vstart = v(xip.vstart)
 let osc = v(xip.osc)

@@ -196,6 +196,7 @@ def test_handover(capsys, case, held):
 @pytest.mark.parametrize("case, expected", [
     ("collapse/normal", {"restarted": 1, "release_over_vin_v": approx(0.1)}),
     ("collapse/no_ring", {"restarted": 0, "release_over_vin_v": approx(0.1)}),
+    ("collapse/rises_again", {"restarted": 0, "release_over_vin_v": approx(0.1)}),
     ("collapse/held", {"restarted": 0}),
 ])
 def test_collapse(capsys, case, expected):
@@ -231,7 +232,7 @@ FAILURES = [
     ("release", "release/above_d1", "never falls through the static D1"),
     ("leakage", "leakage/not_passed", "PASS is not high at 0.00025 s"),
     ("leakage", "leakage/few_points", "fewer than 2 points"),
-    ("collapse", "collapse/no_level", "no level t_gone"),
+    ("collapse", "collapse/no_level", "no level d1_static_v"),
     ("collapse", "collapse/not_held", "the hand-over did not hold"),
 ]
 COLUMNS = {"detect": "isense", "startup": "ckb", "passon": "osc", "coldstart": "vout", "disabled": "iin", "handover": "pass",

@@ -523,11 +523,12 @@ def handover(directory):
 def collapse(directory):
     """Restart after the boost rail, holding PASS through DISABLE, falls away to 0 V.
 
-    PASS must fall after the rail starts to fall, with VSTART still above 0.1 V so that the latch
-    decided it, and the oscillator must then cross VIN/2 upward at least 3 times.
+    PASS must fall after the rail starts to fall, with VSTART still above 0.1 V, and must not rise
+    again while VSTART is below the static D1; the oscillator must then cross VIN/2 upward at least
+    3 times.
     """
     table = read_table(directory / "collapse.txt", ["time", "vstart", "pass", "disable", "vin", "osc"])
-    levels = read_levels(directory / "levels.txt", ["t_fall", "t_gone"])
+    levels = read_levels(directory / "levels.txt", ["t_fall", "t_gone", "d1_static_v"])
     time, vstart = table["time"], table["vstart"]
     start = levels["t_fall"]
     check_inside(time, start, "t_fall")
@@ -541,9 +542,18 @@ def collapse(directory):
     after = time >= fall
     rises = crossings(time[after], table["osc"][after] - table["vin"][after] / 2, 1)
     over = np.interp(fall, time, table["disable"]) - np.interp(fall, time, table["vin"])
-    note(f"PASS falls at {fall:g} s, DISABLE {over:+.3f} V from VIN; the oscillator rises {len(rises)} times after")
+    note(f"PASS falls at {fall:g} s, VSTART {np.interp(fall, time, vstart):.3f} V, DISABLE {over:+.3f} V from VIN; "
+         f"the oscillator rises {len(rises)} times after")
+
+    # A latch still set lets PASS dip as VOUT falls and follow VSTART back up as the pump lifts it.
+    again = crossings(time, table["pass"] - vstart / 2, 1)
+    again = [moment for moment in again[again > fall]
+             if PASS_MIN_VSTART < np.interp(moment, time, vstart) < levels["d1_static_v"]]
+    if again:
+        note(f"rises of PASS below the static D1 ({levels['d1_static_v']:g} V) after the fall: {len(again)}, "
+             f"the first at {again[0]:g} s with VSTART {np.interp(again[0], time, vstart):.3f} V")
     return [
-        ("restarted", int(len(rises) >= 3)),
+        ("restarted", int(len(rises) >= 3 and not again)),
         ("release_over_vin_v", over),
     ]
 

@@ -407,9 +407,9 @@ def make_model(folder):
     (folder / "pump_cells.sp").write_text(PUMP_CELLS)
 
 
-# collapse: DISABLE and the rail fall from 1.0 V at 100 us to 0 V at 200 us, VIN 0.3 V; VSTART
-# follows them from 1.0 V until PASS falls at 160 us, with DISABLE 0.1 V above VIN; the ring
-# rises every 20 us from 170 us
+# collapse: DISABLE and the rail fall from 1.0 V at 100 us to 0 V at 200 us, VIN 0.3 V, static D1
+# 1.1 V; VSTART follows them from 1.0 V until PASS falls at 160 us, with DISABLE 0.1 V above VIN;
+# the ring rises every 20 us from 170 us
 
 def make_collapse(folder):
     time = np.arange(801) * 0.5 * US
@@ -417,23 +417,26 @@ def make_collapse(folder):
     vin = np.full_like(time, 0.3)
     ring = np.where((time > 170 * US) & ((time - 170 * US) % (20 * US) < 10 * US), 0.45, 0.0)
 
-    def run(falls=True, runs=True, start=0.0):
+    def run(falls=True, runs=True, start=0.0, again=None):
         if falls:
             vstart = np.maximum(disable, 0.4)
             pass_ = edge(time, 160 * US, -0.4 / US, 0.2, 0.0, vstart)
         else:
             vstart = disable.copy()
             pass_ = vstart.copy()
+        if again is not None:
+            pass_ = np.maximum(pass_, edge(time, again, 0.4 / US, 0.2, 0.0, vstart))
         pass_[time < start] = 0.0
         osc = ring if runs else np.zeros_like(time)
         return {"collapse.txt": {"time": time, "vstart": vstart, "pass": pass_, "disable": disable, "vin": vin, "osc": osc}}
 
-    levels = {"t_fall": 100 * US, "t_gone": 200 * US}
+    levels = {"t_fall": 100 * US, "t_gone": 200 * US, "d1_static_v": 1.1}
     save(folder, "normal", run(), levels)
     save(folder, "held", run(falls=False, runs=False), levels)
     save(folder, "no_ring", run(runs=False), levels)
+    save(folder, "rises_again", run(again=230 * US), levels)
     save(folder, "not_held", run(start=120 * US), levels)
-    save(folder, "no_level", run(), {"t_fall": 100 * US})
+    save(folder, "no_level", run(), {"t_fall": 100 * US, "t_gone": 200 * US})
     garble(folder, "normal", "collapse.txt", "osc")
 
 
