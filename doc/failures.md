@@ -278,6 +278,22 @@ range the same way and then reads the high range; a coupling on it was tried and
 .dc sweep at tt, 0 C found a one-point alternate solution on the way down (D1 read 0.66 V falling
 against 0.59 V rising). No bench runs a low-range cold start, so that lag is not shown by a row.
 
+**The collapse measure read a PASS dip as a restart at ff.** With the boost rail gone, PASS's
+driver no longer held PASS high once VSTART fell to about 0.41 V at ff, 70 C. PASS sank below
+VSTART/2 while the latch stayed set; the ring ran, the pump lifted VSTART to 0.6 V and PASS rose
+with it, 24 times in 200 us, and the measure counted 294 ring rises as a restart. Fix: a rise of
+PASS after its fall with VSTART below the static D1 reads as no restart; the bench writes the
+static D1 to its levels (`signoff sim signoff/lizard_start.toml collapse --corner ff --samples 0`,
+schematic ring, clkgen and pump, extracted core).
+
+**A collapsed boost rail leaves PASS set (open).** After a hand-over at tt the rail falls from
+1.0 V to 0 V in 100 us. D1's output stays high with VSTART 0.7 V under its static trip, and disb
+is pulled below 0 V by the follower's coupling to the falling VSTART, so the reset stays masked.
+The switch's drive fades near VSTART 0.5 V and leaves COUT stranded at 0.40 V with PASS high and
+the ring stopped (collapse bench at tt; probe copies of the deck saving the core's nodes). ss,
+0 C behaves the same in a 4 ms probe run. Open: D1's falling decision, and a pull-up on disb once
+DISABLE is low.
+
 ## Oscillator and clocks
 
 **Clock generator stuck at tt.** Cross-coupled keepers with lvt pMOS each passed about 140 nA at
