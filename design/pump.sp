@@ -1,4 +1,5 @@
 * cross-coupled charge pump
+.include junctions.sp
 
 * one cross-coupled stage
 * The nMOS sit in a deep n-well, so their p-well (body) can follow the stage input.
@@ -39,10 +40,8 @@ cwire_out OUT VSS 3f
 * well junctions
 * Deep n-well 46 x 12 um around the switches' p-well (41 x 6 um); pMOS n-well 10 x 5 um. The
 * combined models hold no n-well to substrate diode, so pd2nw stands in, as in the ring.
-* The kit's pw2dn subcircuit puts 900e-12 ohm over its area (3.7e-12 ohm here) inside the diode.
-* Its 2.7e11 S leaves the floating p-well a resolution of 3e-5 S in double precision, and the
-* transient stopped. So the p-well junction is the kit's card without that resistance
-* (pwell_junction, below), behind the well's own spreading resistance.
+* The p-well junction is the kit's pw2dn card without its internal resistance (pwell_junction in
+* junctions.sp), behind the well's own spreading resistance.
 * Spreading resistance, an estimate: 3816 ohm/sq (the kit's isolated p-well resistor), body taps
 * along one 41 um side, the junction spread over the 6 um width: 3816 x 6/41 / 3 = 190 ohm. The
 * kit's RF model of this junction gives 219 ohm for the same well.
@@ -51,17 +50,6 @@ dpwell well OUT pwell_junction area=246 pj=94
 xdeep VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=552 perim=116
 xnwell VSS OUT sky130_fd_pr__model__parasitic__diode_pd2nw area=50 perim=30
 .ends pump_stage
-
-* p-well to deep n-well junction
-* The kit's combined pw2dn card, corner parameters included, with rs dropped, as the kit's own
-* sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor card does.
-.model pwell_junction d level=3 tlevc=1 area=1e12
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0
-+ ik={2.08e-009/1e-12} ikr=0 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
-+ trs=0 eg=1.17 xti=3.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
 
 * Six stages: ideal Voc is 7 x 0.30 V = 2.1 V, so about 1.9 V at ss, 0 C, 0.8 V
 * above the 1.10 V hold point; five would leave under 0.5 V.

@@ -1,4 +1,5 @@
 * ring oscillator with its VBOOST doubler
+.include junctions.sp
 
 
 * one starved stage
@@ -47,12 +48,17 @@ cwire_a flying_a VSS 3f
 cwire_b flying_b VSS 3f
 
 * well junctions
-* The kit's well diodes carry a near-zero series resistance; on VBOOST, which floats while VIN
-* is 0 V, they stopped the operating point of the benches' reference sweep at ss. Their
-* capacitance is estimated instead.
-cpwell_a flying_b WELL 15f
-cpwell_b flying_a WELL 15f
-cdeep WELL VSS 40f
+* Each input nMOS as four fingers of 40 um in a p-well of 42 x 6 um with its body taps along one
+* long side; both p-wells and a 3 um gap inside a deep n-well of 48 x 21 um; the output pMOS in
+* an n-well of 14 x 5 um.
+* Spreading resistance, an estimate as in the pump: 3816 ohm/sq, taps along the 42 um side, the
+* junction spread over the 6 um width: 3816 x 6/42 / 3 = 180 ohm.
+rpwell_a flying_b well_a 180
+rpwell_b flying_a well_b 180
+dpwell_a well_a WELL pwell_junction area=252 pj=96
+dpwell_b well_b WELL pwell_junction area=252 pj=96
+xdeep VSS WELL sky130_fd_pr__model__parasitic__diode_ps2dn area=1008 perim=138
+xnwell VSS WELL sky130_fd_pr__model__parasitic__diode_pd2nw area=70 perim=38
 .ends doubler_stage
 
 .subckt ring VIN OSC CK CKB VBOOST PASS DISABLE VSS
@@ -137,8 +143,8 @@ xsense_invert_n boosted_low boosted VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l
 cwire_boosted boosted VSS 1f
 cwire_boosted_low boosted_low VSS 1f
 
-* sense pull-down well on boosted, capacitance only
-cwell_sense boosted VSS 5f
+* sense pull-down n-well on boosted, 4 x 3 um
+xwell_sense VSS boosted sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 
 * VBOOST reservoir
 * The predrivers take about 0.4 pC from VBOOST at each edge: 3.2 pF keeps the dip near 40 mV.
@@ -149,9 +155,11 @@ cwire_boost VBOOST VSS 10f
 cwire_doubled doubled VSS 3f
 
 * n-wells to substrate
-* The VIN well carries the kit's diode; the VBOOST well only its estimated capacitance (see the
-* doubler stage).
 xdwell_in VSS VIN sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 xdeep_ring VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=150 perim=80
-cwell_boost VBOOST VSS 10f
+
+* VBOOST n-well, 38 x 26 um
+* The 16 L 20 starvers side by side at 2 um pitch, a 3 um row of the small pMOS beside them, the
+* selector and sense pMOS at one end.
+xwell_boost VSS VBOOST sky130_fd_pr__model__parasitic__diode_pd2nw area=988 perim=128
 .ends ring
