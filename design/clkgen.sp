@@ -96,6 +96,10 @@ xstop_dck_disable DCK DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=
 xstop_pda_pass PDA PASS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstop_pda_disable PDA DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* deep n-well on VIN under the chain's, split's and predrivers' nMOS
+* 51.5 um of W, sized as in the final drivers: 2 um2 per um of W plus 20 um2.
+xdeep_chain VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=123 perim=127
+
 * VBOOST n-well, 24 x 8 um
 * The chain's, split's and predrivers' pMOS (about 21 um of W) in one row.
 xwell_boost VSS VBOOST sky130_fd_pr__model__parasitic__diode_pd2nw area=192 perim=64
