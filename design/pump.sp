@@ -1,4 +1,5 @@
 * cross-coupled charge pump
+.include junctions.sp
 
 * one cross-coupled stage
 * The nMOS sit in a deep n-well, so their p-well (body) can follow the stage input.
@@ -39,11 +40,13 @@ cwire_out OUT VSS 3f
 * well junctions
 * Deep n-well 46 x 12 um around the switches' p-well (41 x 6 um); pMOS n-well 10 x 5 um. The
 * combined models hold no n-well to substrate diode, so pd2nw stands in, as in the ring.
-* The kit's p-well to deep n-well diode carries a series resistance near zero ohms: on this
-* p-well, which floats with the stage input while VIN is 0 V, the start-up transient stopped
-* before the VIN step with a time step too small at ff, 70 C and stalled at ss, 0 C. The p-well
-* carries its estimated capacitance instead.
-cpwell IN OUT 25f
+* The p-well junction is the kit's pw2dn card without its internal resistance (pwell_junction in
+* junctions.sp), behind the well's own spreading resistance.
+* Spreading resistance, an estimate: 3816 ohm/sq (the kit's isolated p-well resistor), body taps
+* along one 41 um side, the junction spread over the 6 um width: 3816 x 6/41 / 3 = 190 ohm. The
+* kit's RF model of this junction gives 219 ohm for the same well.
+rpwell IN well 190
+dpwell well OUT pwell_junction area=246 pj=94
 xdeep VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=552 perim=116
 xnwell VSS OUT sky130_fd_pr__model__parasitic__diode_pd2nw area=50 perim=30
 .ends pump_stage
