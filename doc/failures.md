@@ -421,6 +421,19 @@ bench, schematic clock and pump, extracted core). Not kept. Neither a reference 
 runs at VSG near VBOOST) nor start devices at L 0.35 with a reference twice as wide (the ring ran
 but the clock chain did not follow on VIN alone, CK held low to 2 ms) gave a faster bootstrap.
 
+**The VBOOST wells' junctions cost the ring about 6% of its frequency.** The doubler's p-wells
+now carry pwell_junction (the kit's pw2dn card without its internal resistance) behind 180 ohm
+each. The doubler's deep n-well, its pMOS n-well and the n-wells on VBOOST and on the sense node
+carry the kit's ps2dn and pd2nw, anode on VSS, in place of 90 fF of estimated capacitors. The
+start-up runs (`signoff sim signoff/lizard_start.toml startup --corner C --samples 0`, schematic
+clock and pump, extracted core) ran at tt, ss and ff without a stall, and no row changed state.
+The ring fell from 269 to 253 kHz at tt, 15.0 to 14.2 kHz at ss and 855 to 809 kHz at ff, 70 C.
+VBOOST fell by 2 to 4 mV (0.425 V at ff against at least 0.40), and VSTART at a fixed time by
+about 2%. Cause: capacitance, not leakage. With the new diodes' saturation currents at zero, the
+tt run gave the same ring and VBOOST (252 kHz, 0.470 V); with the p-well junctions back at 15 fF
+it gave 262 kHz and 0.471 V, so the junctions between the flying nodes and VBOOST (about 0.13 pF
+each) cost most of VBOOST's drop (probe decks). Kept.
+
 ## Pump
 
 **Kit parameter names clashed.** Subcircuit parameters named wn, ln, wp, lp gave "Undefined
@@ -456,11 +469,23 @@ deck of the same circuit at ff, 70 C stopped at once: "doAnalyses: TRAN: Timeste
 time = 1.34105e-06, timestep = 1.25e-19"; at ss, 0 C it stalled at 1.24 us, before the VIN step.
 With forward body bias (each p-well on the other flying node) it stalled at the VIN step,
 10.7 us, at ss. Cause: the model's series resistance, 900e-12 ohm scaled by area, next to nodes
-that float while VIN is 0 V. Workaround: the p-wells carry their estimated capacitance; the deep
-n-wells (ps2dn), the pMOS n-wells and the isolator's n-well (pd2nw, standing in for the n-well
-to substrate diode, which the combined models lack) carry the kit's diodes, and the start-up
-bench runs with them at tt, ss and ff. Cost: VSTART at 2 ms at ss, 0 C fell from 0.373 to 0.366 V
-(0.188 to 0.184 V/ms) and the clock edge rose by 0.1 to 0.5 points of the period.
+that float while VIN is 0 V. A first workaround gave the p-wells
+their estimated capacitance only (25 fF a stage).
+
+**The kit's pw2dn stalls the transient on a floating p-well: the cause.** The combined models'
+pw2dn puts its series resistance, 900e-12 ohm over the area, inside the diode on the anode side:
+3.7e-12 ohm at 246 um2. Its 2.7e11 S leaves the p-well's row of the matrix a resolution of about
+3e-5 S in double precision, and a p-well floating while VIN is 0 V is held by about 1e-6 S (its
+capacitance over the time step), so the steps collapse. The ps2dn and pd2nw diodes have their
+anode on VSS, which is not in the matrix, and run. A series resistor for the well did not help
+(190 ohm to 1 Gohm: stalled or time step too small, pump alone with ideal clocks at ff, 70 C, probe
+decks), nor did the reverse terminal order or stepping VIN at once. Fix: each stage's p-well
+junction is the kit's pw2dn card with its corner parameters and rs dropped (design/junctions.sp),
+as in the kit's own pw2dn_noresistor card, behind 190 ohm of estimated spreading resistance. It
+matches the kit's diode in current and capacitance (76 to 134 fF a stage, against the 25 fF
+estimate). Start-up at ss, 0 C: 0.184 V/ms, unchanged; at ff, 70 C the clock edge went from 9.6 to
+10.6% of the period (`signoff sim signoff/lizard_start.toml startup --corner C --samples 0`,
+schematic pump and clock, extracted core).
 
 ## Model
 
