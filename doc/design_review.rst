@@ -207,9 +207,11 @@ The plan changed where the first cut could not hold. No limit was eased.
      - risks the 70 C rows
      - Junction areas on every device, and the kit's deep n-well diode (ps2dn) where the
        drivers' body-biased p-wells sit on VIN. In the pump, ps2dn on the deep n-wells and
-       pd2nw on the pMOS and isolator n-wells. Not on the pump's isolated p-wells, which keep an
-       estimated capacitance (with the kit's pw2dn there the start-up transient stalled; see the
-       failure notes), nor on the VBOOST wells of the ring and clkgen. The drawn core
+       pd2nw on the pMOS and isolator n-wells; the same on the VBOOST wells of the ring and
+       clkgen. The isolated p-wells of the pump and of the VBOOST doubler carry the kit's pw2dn
+       card without its internal series resistance, behind the well's estimated spreading
+       resistance (with the kit's pw2dn subcircuit the start-up transient stalled; see the
+       failure notes). The drawn core
        carries no diode instance: its wells are in its layout, and the capacitance-only
        extraction gives their capacitance, not their leakage.
      - d1 rows at 70 C; pump and startup rows at ff.
@@ -235,7 +237,8 @@ The plan changed where the first cut could not hold. No limit was eased.
    * - R24
      - Under a 200 nA load PASS followed VSTART down instead of clearing at D1.
      - blocks restart_*
-     - D1's falling decision regenerates like its rising one.
+     - D1's falling decision regenerates like its rising one. Not built: every feedback tried
+       converged to a middle solution in the .dc at 0 C or moved the falling trip (failure notes).
      - own row release_delay (PASS clears within 20 us of VSTART falling through D1);
        restart rows.
    * - R25
