@@ -51,7 +51,8 @@ XMkbn qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 XMset qb d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset by D1 low, masked while DISABLE is high
-* Two devices in series against one set device; the reset is wider so it wins if both act.
+* Two devices in series against one set device. With set and reset both on, q and qb both
+* fall and PASS rises, so D2 must trip above D1, as the gap rows hold in every sample.
 XMreset q d1b r1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMresetmask r1 disl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

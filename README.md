@@ -210,6 +210,7 @@ named:
 | tests/faults/detector_ratio.patch | D1 and D2 exchange their off-bank counts, schematic and layout | d2_gap_low |
 | tests/faults/pump_capacitor.patch | the pump's flying capacitors typed with L 2.8 um for 28 um | t_pass_typ (model) |
 | tests/faults/control_priority.patch | the model's latch tests its set before its clear | logic_failures |
+| tests/faults/pass_driver.patch | the PASS driver's gates read q instead of qb, schematic and layout | no_early_pass_coldstart |
 
 ## Files
 

@@ -96,8 +96,11 @@ the quarter and full points, and the agreement figure compares the model's curre
 with the transistors' current there. `make model` builds the Verilator binary that the bench
 runs.
 
-The model stops at pass-on: it carries no VOUT, switch or load, and its detectors decide at their
-static trips with no lag.
+The model stops at the switch: VOUT's load is a current drawn from VSTART while PASS is high
+(`i_load`), and its detectors decide at their static trips with no lag. Its latch lets the clear
+win when D1 reads low and D2 high at once. The drawn latch does not: both its outputs fall and
+PASS rises. A good part never meets that case, because D2 trips 30 to 150 mV above D1 in every
+mismatch sample (row d2_gap_mismatch).
 
 ## Control logic
 

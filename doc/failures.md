@@ -278,6 +278,15 @@ range the same way and then reads the high range; a coupling on it was tried and
 .dc sweep at tt, 0 C found a one-point alternate solution on the way down (D1 read 0.66 V falling
 against 0.59 V rising). No bench runs a low-range cold start, so that lag is not shown by a row.
 
+**The reset does not hold PASS against the set (open).** With set and reset both acting (a
+planted slip with the set device on d2b), the typical cold start passed on at VSTART 0.53 V
+(`signoff sim signoff/lizard_start.toml coldstart --corner tt --samples 0` on a patched copy,
+extracted core, probe of q and qb). Cause: the set pulls qb low and the reset pulls q low, so with
+both on, q and qb both fell to about 3 mV, and PASS, driven from qb, rose; the wider reset wins only
+on its own node. The design relies on D2 tripping above D1 (the gap rows, every mismatch sample
+30 to 150 mV). Open: a set device in series with one gated by D1 would make the reset dominant
+(not tried). The model's control takes the clear as winning.
+
 **The collapse measure read a PASS dip as a restart at ff.** With the boost rail gone, PASS's
 driver no longer held PASS high once VSTART fell to about 0.41 V at ff, 70 C. PASS sank below
 VSTART/2 while the latch stayed set; the ring ran, the pump lifted VSTART to 0.6 V and PASS rose
