@@ -599,23 +599,29 @@ def plot_coldstart(transistors, model, path, source, label):
     bottom.sharex(top)
     for name, table, d1_static, _ in transistors:
         colour = COLOURS.get(point_fields(name)[0])
-        top.plot(table["time"] * 1e3, table["vstart"], color=colour, label=f"{point_text(name)}, transistors")
+        shown_time = table["time"] > 0
+        top.plot(table["time"][shown_time] * 1e3, table["vstart"][shown_time], color=colour,
+                 label=f"{point_text(name)}, transistors")
         top.axhline(d1_static, color=colour, linestyle=":", linewidth=1, label=f"static D1, {point_fields(name)[0]}")
-        bottom.plot(table["time"] * 1e3, table["pass"], color=colour, label=f"{point_text(name)}, transistors")
-    if model:
-        logic = bottom.twinx()
-        for name, wave in model:
-            colour = COLOURS.get(point_fields(name)[0])
-            top.plot(wave["time_s"] * 1e3, wave["vstart_v"], "--", color=colour, label=f"{point_text(name)}, model")
-            logic.plot(wave["time_s"] * 1e3, wave["pass"], "--", color=colour, label=f"{point_text(name)}, model")
-        logic.set_ylabel("model's pass column")
-        logic.legend(fontsize=7, loc="lower right")
+        bottom.plot(table["time"][shown_time] * 1e3, table["pass"][shown_time], color=colour,
+                    label=f"{point_text(name)}, transistors")
+    # the model's PASS is a logic level: drawn at the pin's level, VSTART, while high
+    for name, wave in model:
+        colour = COLOURS.get(point_fields(name)[0])
+        style = "--" if "0.3" in point_text(name) else "-."
+        shown_time = wave["time_s"] > 0
+        top.plot(wave["time_s"][shown_time] * 1e3, wave["vstart_v"][shown_time], style, color=colour,
+                 label=f"{point_text(name)}, model")
+        bottom.plot(wave["time_s"][shown_time] * 1e3, (wave["pass"] * wave["vstart_v"])[shown_time], style,
+                    color=colour, label=f"{point_text(name)}, model")
+    top.set_xscale("log")
+    top.set_xlim(5e-3, 10)
     top.set_ylabel("VSTART (V)")
     bottom.set_ylabel("PASS (V)")
-    bottom.set_xlabel("time from the start of the run (ms)")
+    bottom.set_xlabel("time from the start of the run (ms); VIN steps on at 0.01 ms")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=7, loc="upper left")
+    top.legend(fontsize=6, loc="upper left", ncol=2)
     top.set_title("Cold start from 0 V, high range: VSTART and PASS", fontsize=10)
     save(fig, path, source, label)
 
