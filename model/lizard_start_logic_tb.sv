@@ -18,7 +18,7 @@ module lizard_start_logic_tb;
     real high_load = 0.0;
     real high_vstart;
     logic high_pass;
-    lizard_start #(.PARAMS("model/cases/logic_params.txt")) high (
+    lizard_start #(.PARAMS("tests/cases/model/logic_params.txt")) high (
         .range_high(1'b1), .disabled(1'b0), .vin_on(high_vin), .i_load(high_load),
         .vstart(high_vstart), .pass(high_pass)
     );
@@ -27,7 +27,7 @@ module lizard_start_logic_tb;
     logic low_vin = 1'b0;
     real low_vstart;
     logic low_pass;
-    lizard_start #(.PARAMS("model/cases/logic_params.txt")) low (
+    lizard_start #(.PARAMS("tests/cases/model/logic_params.txt")) low (
         .range_high(1'b0), .disabled(1'b0), .vin_on(low_vin), .i_load(0.0),
         .vstart(low_vstart), .pass(low_pass)
     );
@@ -37,7 +37,7 @@ module lizard_start_logic_tb;
     real held_load = 0.0;
     real held_vstart;
     logic held_pass;
-    lizard_start #(.PARAMS("model/cases/logic_params.txt")) held (
+    lizard_start #(.PARAMS("tests/cases/model/logic_params.txt")) held (
         .range_high(1'b1), .disabled(held_disabled), .vin_on(held_vin), .i_load(held_load),
         .vstart(held_vstart), .pass(held_pass)
     );
@@ -46,7 +46,7 @@ module lizard_start_logic_tb;
     logic swapped_vin = 1'b0;
     real swapped_vstart;
     logic swapped_pass;
-    lizard_start #(.PARAMS("model/cases/logic_params_d2_below_d1.txt")) swapped (
+    lizard_start #(.PARAMS("tests/cases/model/logic_params_d2_below_d1.txt")) swapped (
         .range_high(1'b1), .disabled(1'b0), .vin_on(swapped_vin), .i_load(0.0),
         .vstart(swapped_vstart), .pass(swapped_pass)
     );

@@ -401,10 +401,35 @@ xisolate pumped HOLD VSTART VSTART sky130_fd_pr__pfet_01v8 w=4 l=0.2
 """
 
 
+# parameters of the model's logic bench: round figures, not a corner's; D2 sits 0.10 V above D1 in
+# the high range, and the second file lifts D1 to 1.25 V, above D2
+
+LOGIC_PARAMS = """f_osc_hz 100000
+f_vin_hz 50000
+t_boost_s 5e-05
+pump_voc_v 3.0
+pump_rout_ohm 10000000
+pump_stages 4
+pump_stage_c_f 2e-12
+vin_v 0.3
+c_out_f 2e-11
+i_detect_a 0
+d1_rise_high_v 1.10
+d1_fall_high_v 1.08
+d2_high_v 1.20
+d1_rise_low_v 0.60
+d1_fall_low_v 0.58
+d2_low_v 0.65
+"""
+
+
 def make_model(folder):
-    """Pump cells for the model bench: three stages, two MIM capacitors a stage, a ring beside."""
+    """Pump cells for the model bench, and the parameter files of the model's logic bench."""
     folder.mkdir(parents=True)
     (folder / "pump_cells.sp").write_text(PUMP_CELLS)
+    (folder / "logic_params.txt").write_text(LOGIC_PARAMS)
+    swapped = LOGIC_PARAMS.replace("d1_rise_high_v 1.10", "d1_rise_high_v 1.25").replace("d1_fall_high_v 1.08", "d1_fall_high_v 1.23")
+    (folder / "logic_params_d2_below_d1.txt").write_text(swapped)
 
 
 # collapse: DISABLE and the rail fall from 1.0 V at 100 us to 0 V at 200 us, VIN 0.3 V, static D1

@@ -111,7 +111,7 @@ has two self-checking benches and a power-up test, all run in Icarus by `make lo
 sign-off's `logic` bench. `model/lizard_control_tb.sv` drives the latch alone through a cold
 start, pass-on, sags, the hand-over, DISABLE before pass-on and loss of power, with D1 and D2 read
 high in both orders. `model/lizard_start_logic_tb.sv` runs the whole model from made-up round
-parameters (`model/cases/`): pass-on at each range's D2, a part whose D2 trips below its D1, a sag
+parameters (`tests/cases/model/`): pass-on at each range's D2, a part whose D2 trips below its D1, a sag
 under a 1 uA load that clears PASS at D1's falling trip, the same sag held by DISABLE, and the
 restart. `model/lizard_control_powerup.sv` counts every sample at which PASS or STOP is unknown.
 
