@@ -443,3 +443,17 @@ def test_insert_table_replaces_the_block_only():
 def test_insert_table_without_one_pair_of_markers_fails(text):
     with pytest.raises(datasheet.DatasheetError, match="sheet.md: needs one line"):
         datasheet.insert_table(text, "head\n\n# Results\n", "sheet.md")
+
+
+def test_startups_read_every_corner_with_its_static_d1():
+    startups = datasheet.read_startups(RUN)
+    assert [name for name, _, _, _ in startups] == ["tt_vdd_0.3"]
+    name, table, d1_static, _ = startups[0]
+    assert d1_static > 0.5
+    assert len(table["time"]) == len(table["vstart"]) > 2
+
+
+def test_startups_missing_fail(tmp_path):
+    (tmp_path / "spec" / "startup").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="startup: no run folders"):
+        datasheet.read_startups(tmp_path)

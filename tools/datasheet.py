@@ -359,6 +359,16 @@ def read_coldstarts(run, allow_missing_model):
     return transistors, model, False
 
 
+def read_startups(run):
+    """The start-up bench's runs from 0 V to PASS or its window's end, with their static D1, every corner."""
+    startups = []
+    for point in points(run / "spec" / "startup"):
+        table = read_table(point / "startup.txt", ["time", "vstart", "pass"])
+        levels = read_levels(point / "levels.txt", ["d1_static_v"])
+        startups.append((point.name, table, levels["d1_static_v"], source_text(point)))
+    return startups
+
+
 def startup_window(table, levels):
     """The startup bench's window: the VIN step to PASS rising, or to the table's end."""
     start = levels["t_step"]
@@ -593,7 +603,7 @@ def plot_mismatch(samples, path, source, label):
     save(fig, path, source, label)
 
 
-def plot_coldstart(transistors, model, path, source, label):
+def plot_coldstart(transistors, startups, model, path, source, label):
     fig, axes = new_figure(2, 1, 5.6)
     top, bottom = axes[0][0], axes[1][0]
     bottom.sharex(top)
@@ -605,6 +615,12 @@ def plot_coldstart(transistors, model, path, source, label):
         top.axhline(d1_static, color=colour, linestyle=":", linewidth=1, label=f"static D1, {point_fields(name)[0]}")
         bottom.plot(table["time"][shown_time] * 1e3, table["pass"][shown_time], color=colour,
                     label=f"{point_text(name)}, transistors")
+    for name, table, _, _ in startups:
+        colour = COLOURS.get(point_fields(name)[0])
+        shown_time = table["time"] > 0
+        top.plot(table["time"][shown_time] * 1e3, table["vstart"][shown_time], ":", color=colour, linewidth=1.2,
+                 label=f"{point_text(name)}, start-up bench")
+        bottom.plot(table["time"][shown_time] * 1e3, table["pass"][shown_time], ":", color=colour, linewidth=1.2)
     # the model's PASS is a logic level: drawn at the pin's level, VSTART, while high
     for name, wave in model:
         colour = COLOURS.get(point_fields(name)[0])
@@ -696,6 +712,7 @@ def main(arguments=None):
             trips, samples = read_detectors(run, config["corners"])
             detector_source = source_text(points(run / "spec" / "detect_high")[0])
             transistors, model, model_missing = read_coldstarts(run, options.allow_missing_model)
+            startups = read_startups(run)
             current = read_input_current(run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
@@ -710,7 +727,8 @@ def main(arguments=None):
                       f"{detector_source}, mismatch samples of detect_low and detect_high", options.label)
         coldstart_source = f"transistors, bench coldstart ({transistors[0][3]})"
         coldstart_source += "; model curves absent: this run has no model bench" if model_missing else "; dashed: model bench"
-        plot_coldstart(transistors, model, out / "cold_start.png", coldstart_source, options.label)
+        coldstart_source += "; dotted: bench startup, no load, to PASS or its window's end"
+        plot_coldstart(transistors, startups, model, out / "cold_start.png", coldstart_source, options.label)
         plot_input_current(current, out / "input_current.png", f"bench startup ({current['source']})", options.label)
 
     # table

@@ -445,6 +445,16 @@ each) cost most of VBOOST's drop (probe decks). Kept.
 
 ## Pump
 
+**The last pump stage's p-well junction stops two transients at tt (open).** In the sign-off run
+of commit 0ec927d, with the junction card behind 190 ohm on every pump stage's p-well, the release
+bench at tt, high range stopped at 244 us and the collapse bench at tt at 337 us, both with "time
+step too small" at xip.xpump.xstage6.well, while VSTART falls under load with the pump stopped and
+cut off by its isolator, so the last stage's output floats. The start-up, pump and pass-on benches
+run at every corner. Both rows were missed before (PASS never cleared) and are now not measured.
+The same run moved the switch's turn-off kick at ff, high range from 0.13 to 0.68 V (0.30 V) and
+0.08 to 0.41 V (0.40 V), and restart_high now restarts at tt, 0.30 V; the cause of the kick's rise
+is not isolated. Open.
+
 **Kit parameter names clashed.** Subcircuit parameters named wn, ln, wp, lp gave "Undefined
 parameter swx_nrds". Fix: renamed.
 
