@@ -13,11 +13,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, each with its log, printed when it ends; the drawn core's is
+# short and would otherwise wait for the whole IP's.
 signoff: layout model
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config >build/$$name.signoff.log 2>&1; echo $$? >build/$$name.signoff.status ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/$$name.signoff.log; \
+	    [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # the real-number model, run by the model bench at each corner
 VERILATOR_FLAGS = --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
@@ -32,16 +44,19 @@ build/model/Vlizard_start_tb: $(MODEL_SOURCES)
 	    || { cat build/model/verilator.log; exit 1; }
 
 # the control's self-checking benches (alone, and in the model for RANGE, the sag and the
-# restart) and its power-up test, in Icarus
+# restart) and its power-up test, in Icarus; under the sign-off each run builds in its own folder,
+# because it may run the bench at several corners at once
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/logic)
+
 logic:
-	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/control_tb model/lizard_control.sv model/lizard_control_tb.sv
-	iverilog -g2012 -Wall -o build/logic/control_powerup model/lizard_control.sv model/lizard_control_powerup.sv
-	iverilog -g2012 -Wall -o build/logic/model_tb model/lizard_control.sv model/lizard_start.sv \
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/control_tb model/lizard_control.sv model/lizard_control_tb.sv
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/control_powerup model/lizard_control.sv model/lizard_control_powerup.sv
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/model_tb model/lizard_control.sv model/lizard_start.sv \
 	    model/lizard_start_logic_tb.sv
-	vvp -n build/logic/control_tb
-	vvp -n build/logic/model_tb
-	vvp -n build/logic/control_powerup
+	vvp -n $(LOGIC_DIR)/control_tb
+	vvp -n $(LOGIC_DIR)/model_tb
+	vvp -n $(LOGIC_DIR)/control_powerup
 
 # the main job: the whole cold start at typical, with its figures
 coldstart:

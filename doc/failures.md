@@ -520,3 +520,11 @@ line's above 0.8 V. Fix: the model spreads the same Voc and Rout over the pump's
 tap carrying one stage's flying capacitance (measured from the netlist in the same bench). Held
 still it is the same line, so the agreement figure is unchanged (6.9% at tt); the cold start now
 takes 0.441 ms at tt and 0.138 ms at ff, 70 C (model bench, same commands).
+
+**The logic bench raced with itself.** The sign-off ran the `logic` command at tt, ss and ff at
+once, and each run compiled into the same build/logic folder. In the clean-clone CI run of commit
+acbbbd7 the clean runs passed, but in the copy of the control_priority fault two of the three runs
+read a vvp file that another was writing ("vpi error: bad global property"), so the fault was not
+counted as caught and the run failed. Fix: under the sign-off each run compiles into its own run
+folder ($SIGNOFF_DIR).
+
