@@ -10,8 +10,8 @@ If VOUT's load pulls VSTART back below D1 before your converter takes over, PASS
 pump runs again.
 
 Unless a figure names another run, it comes from the sign-off run of commit 0ec927d (`make
-test` on 8 cores, 2026-12-21, 26 min), whose results table closes this datasheet, and the plots
-come from the same run. Each figure says whether it comes from the schematic, from the extracted
+test` on 8 cores, 2026-12-21, 26 min), whose results table is near the end of this datasheet, and
+the plots come from the same run. The clean-clone CI run of commit 2510426 gave the same figures. Each figure says whether it comes from the schematic, from the extracted
 layout of the core, or from the real-number model. In every transistor run the core (detectors,
 readers, latch and switch) is simulated from its extracted layout, while the ring, clock drivers
 and pump are schematics with estimated wire loads and the kit's well junctions.
@@ -230,5 +230,20 @@ even where its other points ran; its pending reason says where.
 
 ## Open limits
 
-The rows still missed or not measured are listed in `signoff/pending` with their best figures,
-and their design attempts in `doc/failures.md`.
+These limits are not met in this release, and you should allow for them:
+
+- At ss, 0 C the pump charges COUT at 0.18 V/ms from VIN 0.30 V (the specification asks at least
+  0.2), and the pass-on benches there do not see PASS within their 1.1 ms window. The model
+  passes on at 6.7 ms there.
+- D2 trips 0.22 V above its static level on the typical ramp (the budget is 0.03 V).
+- D1's falling decision is slow. After a sag below D1, PASS does not clear within 300 us at tt,
+  so the release, restart and collapse rows miss. If your converter's rail collapses after the
+  hand-over, do not rely on the IP to restart by itself.
+- At PASS's fall the switch throws VOUT up to 0.68 V above VSTART at ff (high range, VIN 0.30 V).
+- At ff, 70 C the clock's edges take 7.8% of the period, and the input current while pumping is
+  6.5 uA.
+- At tt, the release bench (high range) and the collapse bench stop with a time step too small
+  at the last pump stage's p-well junction, so they give no figure.
+
+`signoff/pending` lists every open row with its best figure, and `doc/failures.md` the design
+attempts behind them.
