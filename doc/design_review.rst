@@ -199,8 +199,9 @@ The plan changed where the first cut could not hold. No limit was eased.
    * - R19
      - The pump bench was clocked by an ideal 36 kHz pulse at every corner, which hid R14.
      - risks model_agreement
-     - The pump bench runs the real ring and clkgen at each corner.
-     - pump bench figures at each corner.
+     - The pump bench runs the real ring and clkgen at each corner, and so do the model
+       bench's pump runs.
+     - pump bench figures at each corner; model bench (model_agreement at every corner).
    * - R20
      - No well junctions: the pump's isolated p-wells, its deep n-well and every n-well had no
        diode to the substrate.
@@ -262,10 +263,11 @@ Review of the changed plan
    * - R26
      - VBOOST from the pump's first tap sits at or below VIN until VSTART nears 0.7 V, and the
        selector then passes pA; the ring would stall near 0.1 kHz at ss.
-     - blocks osc_starts, pump_charges
+     - blocks osc_starts, pump_charges, t_pass_corners at ss; model_agreement
      - A doubler of its own, one cross-coupled stage from VIN clocked by CK and CKB; the
        selector switches from a sense node, so each switch sees the full level.
-     - startup rows at ss; own row on VBOOST's level.
+     - startup rows at ss; own row on VBOOST's level; the model bench's rows t_pass_corners
+       and model_agreement at every corner, whose pump runs wait for VBOOST to settle.
    * - R27
      - A VIN-gated lvt nMOS starver rises 9 to 20x from 0.30 to 0.40 V, so D2 would fire
        220 to 310 mV late at 0.40 V.

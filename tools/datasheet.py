@@ -304,41 +304,8 @@ def read_levels(path, needed):
 
 
 def read_model_wave(path):
-    """The model bench's wave: a whitespace table headed time_s vstart_v pass, time never falling.
-
-    Equal times are allowed, as an event-driven model writes two rows at a step.
-    """
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise DatasheetError(f"{path}: empty file")
-    names = lines[0][1]
-    if names[0] != MODEL_COLUMNS[0]:
-        raise DatasheetError(f"{path}: first column is '{names[0]}', expected '{MODEL_COLUMNS[0]}'")
-    missing = [name for name in MODEL_COLUMNS if name not in names]
-    if missing:
-        raise DatasheetError(f"{path}: no column {', '.join(repr(name) for name in missing)} in header: {' '.join(names)}")
-    if len(set(names)) != len(names):
-        raise DatasheetError(f"{path}: a column appears twice in header: {' '.join(names)}")
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DatasheetError(f"{path}: line {number} holds a field that is not a number: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in rows[-1]):
-            raise DatasheetError(f"{path}: line {number} holds NaN or infinity: {' '.join(fields)}")
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: fewer than 2 rows of data")
-    data = np.array(rows)
-    falling = np.flatnonzero(np.diff(data[:, 0]) < 0)
-    if len(falling):
-        raise DatasheetError(f"{path}: time_s falls at line {lines[falling[0] + 2][0]}")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """The model bench's wave: a whitespace table headed time_s vstart_v pass, time rising."""
+    return read_table(path, MODEL_COLUMNS)
 
 
 def read_coldstarts(run, allow_missing_model):

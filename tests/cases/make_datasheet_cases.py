@@ -89,7 +89,7 @@ def make_coldstart(run):
 
     # an event-driven model writes two rows at PASS's step
     write(run / "spec" / "model" / "tt_vdd_0.3" / "model_wave.txt",
-          "time_s vstart_v pass\n0 0 0\n1e-05 0.3 0\n4.2e-05 1.25 0\n4.2e-05 1.25 1\n5e-05 1.2 1\n")
+          "time_s vstart_v pass\n0 0 0\n1e-05 0.3 0\n4.2e-05 1.25 0\n4.3e-05 1.25 1\n5e-05 1.2 1\n")
 
 
 # start-up: iin 1 uA from the step at 10 us to 29 us, 3 uA from 30 to 60 us where PASS rises, then

@@ -189,6 +189,14 @@ even where its other points ran; its pending reason says where.
 
 | Row | About | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
+| passon_low_cold | Low-range pass-on at 0 C | at most 1000 us | 392.8 us (temp=0 vdd=0.3) | 392.8 us | tt temp=0 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
+| passon_low_hot | Low-range pass-on at 70 C | at most 1000 us | 35.34 us (temp=70 vdd=0.3) | 89.77 us | ss temp=70 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
+| passon_high_cold | High-range pass-on at 0 C | at most 1000 us | 809.8 us (temp=0 vdd=0.3) | 809.8 us | tt temp=0 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
+| passon_high_hot | High-range pass-on at 70 C | at most 1000 us | 60.98 us (temp=70 vdd=0.3) | 146.4 us | ss temp=70 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
+| node_max_low_cold | Highest node, low range, VIN 0.40 V, at 0 C | at most 1.95 V | 1.300 V (temp=0 vdd=0.4) | 1.307 V | ff temp=0 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
+| node_max_low_hot | Highest node, low range, VIN 0.40 V, at 70 C | at most 1.95 V | 1.163 V (temp=70 vdd=0.4) | 1.163 V | tt temp=70 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
+| node_max_high_cold | Highest node, high range, VIN 0.40 V, at 0 C | at most 1.95 V | 1.861 V (temp=0 vdd=0.4) | 1.892 V | ff temp=0 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
+| node_max_high_hot | Highest node, high range, VIN 0.40 V, at 70 C | at most 1.95 V | 1.720 V (temp=70 vdd=0.4) | 1.815 V | ss temp=70 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
 | handover_held | PASS stays high once the boost rail at vdis, behind 10 kOhm, drives VOUT and DISABLE | at least 1 | not measured | not measured |  | schematic ring, clkgen, pump; extracted core | pending: not measured at ss, 0 C: PASS does not rise within the window, so the hand-over is not reached |
 | collapse_restart | After a hand-over, PASS clears and the ring restarts as the boost rail (VOUT and DISABLE, 10 kOhm each) falls from vdis to 0 V; no rise of PASS again below D1 | at least 1 | not measured | not measured |  | schematic ring, clkgen, pump; extracted core | pending: not measured at tt: the transient stopped at 337 us, during the rail's fall (time step too small at xip.xpump.xstage6.well, the last pump stage's p-well junction) |
 | d2_gap_mismatch | D2 above D1 in every mismatch sample, high range | 0.03 to 0.15 V; 30 samples, each | 0.07500 V (sample 1) | 0.1300 V | tt sample 13 | extracted core | met at every point |
@@ -207,14 +215,6 @@ even where its other points ran; its pending reason says where.
 | release_delay | PASS clears after VSTART falls through the static D1 under a 200 nA load, both ranges (highrange 1) | at most 20 us | not measured | not measured |  | schematic ring, clkgen, pump; extracted core | pending: missed at ff, low range: 57.1 us against at most 20 |
 | leakage_passed | Current drawn from COUT with PASS high and the clocks stopped, all but the core's own | at most 10 nA | -0.01299 nA (vdd=0.3) | 0.05902 nA | ff vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
 | disabled_droop | VSTART's droop while DISABLE holds the IP before pass-on | at most 5 mV | 0 mV (vdd=0.3) | 0 mV | tt vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
-| passon_low_cold | Low-range pass-on at 0 C | at most 1000 us | 392.8 us (temp=0 vdd=0.3) | 392.8 us | tt temp=0 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
-| passon_low_hot | Low-range pass-on at 70 C | at most 1000 us | 35.34 us (temp=70 vdd=0.3) | 89.77 us | ss temp=70 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
-| passon_high_cold | High-range pass-on at 0 C | at most 1000 us | 809.8 us (temp=0 vdd=0.3) | 809.8 us | tt temp=0 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
-| passon_high_hot | High-range pass-on at 70 C | at most 1000 us | 60.98 us (temp=70 vdd=0.3) | 146.4 us | ss temp=70 vdd=0.3 | schematic ring, clkgen, pump; extracted core | met at every point |
-| node_max_low_cold | Highest node, low range, VIN 0.40 V, at 0 C | at most 1.95 V | 1.300 V (temp=0 vdd=0.4) | 1.307 V | ff temp=0 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
-| node_max_low_hot | Highest node, low range, VIN 0.40 V, at 70 C | at most 1.95 V | 1.163 V (temp=70 vdd=0.4) | 1.163 V | tt temp=70 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
-| node_max_high_cold | Highest node, high range, VIN 0.40 V, at 0 C | at most 1.95 V | 1.861 V (temp=0 vdd=0.4) | 1.892 V | ff temp=0 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
-| node_max_high_hot | Highest node, high range, VIN 0.40 V, at 70 C | at most 1.95 V | 1.720 V (temp=70 vdd=0.4) | 1.815 V | ss temp=70 vdd=0.4 | schematic ring, clkgen, pump; extracted core | met at every point |
 | d2_lag_typical | D2's trip on the live pass-on ramp less its static trip, high range, VIN 0.30 V | at most 0.03 V | 0.2174 V (vdd=0.3) | 0.2174 V | tt vdd=0.3 | schematic ring, clkgen, pump; extracted core | pending: missed: 0.217 V at tt, 0.30 V against at most 0.03 (extracted core, schematic clock) |
 | d2_lag_extremes | D2's trip on the live pass-on ramp less its static trip, high range, VIN 0.30 V, extremes | at most 0.1 V | not measured | not measured |  | schematic ring, clkgen, pump; extracted core | pending: not measured at ss, 0 C, where PASS never rises in the window |
 | clock_edge | Worst 10 to 90% edge of CK and CKB into the pump, share of the period, once VBOOST has risen | at most 5 % | 3.384 % (vdd=0.3) | 7.775 % | ff vdd=0.3 | schematic ring, clkgen, pump; extracted core | pending: missed at ff, 70 C, 0.30 V: 7.78% of the period against at most 5 (schematic) |

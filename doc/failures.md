@@ -528,3 +528,10 @@ read a vvp file that another was writing ("vpi error: bad global property"), so 
 counted as caught and the run failed. Fix: under the sign-off each run compiles into its own run
 folder ($SIGNOFF_DIR).
 
+**Held pump runs started from a preset VBOOST did not hold it.** To save the run time that the
+model bench spends settling VBOOST again before each of its three held points, a held run started
+with VBOOST set to its settled level (.ic) and ran 70 clock periods. At ff, 70 C, 0.40 V VBOOST
+sagged 11 mV in the window, and at tt, 0.40 V the held currents moved by 13% against the runs that
+settle from 0 V; by estimate the taps' time constant there is about 56 periods, so 50 were too few (`signoff sim
+signoff/lizard_start.toml model --corner C --samples 0`). Not landed; the held runs still settle
+from 0 V.
