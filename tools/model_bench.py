@@ -2,9 +2,10 @@
 
 Run by the sign-off as a command bench at each corner. It simulates the blocks the model needs
 through the sign-off's header and netlist (the core's static trips, the pump on the real clock
-at three held output levels, COUT), writes the model's parameter file, runs the Verilator model
-from it and prints t_pass_ms and charge_err_pct, with the block figures they rest on. Any block
-run that fails, or a figure it does not print, fails the bench.
+at three held output levels, the capacitance of COUT and of one pump stage), writes the model's
+parameter file, runs the Verilator model from it and prints t_pass_ms and charge_err_pct, with
+the block figures they rest on. Any block run that fails, or a figure it does not print, fails
+the bench.
 """
 
 import argparse
@@ -128,7 +129,7 @@ def ngspice(name, body, directory, header, netlist):
 
 
 def deck_text(name, params=""):
-    """A block deck of model/decks, without its first line, after .param lines."""
+    """A block deck of model/decks, whole, after the given .param lines."""
     text = (DECKS / f"{name}.sp").read_text()
     return params + text
 
