@@ -12,7 +12,7 @@ Xrangeup1 rb VSTART VSTART VSTART detector_unit
 Xrangeup2 rb VSTART VSTART VSTART detector_unit
 XMrhp rh rb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrhn rh rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* open pin reads low
+* off pull-down on the pin; it does not hold an open pin low, so RANGE is strapped
 XMrangedown RANGE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * detectors
@@ -35,7 +35,7 @@ XMdhp dish disb VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0
 XMdhn dish disb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdlp disl dish VSTART VSTART sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdln disl dish VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* open pin reads low
+* off pull-down on the pin; it does not hold an open pin low, so DISABLE is driven
 XMdisdown DISABLE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PASS latch

@@ -293,3 +293,10 @@ Review of the changed plan
      - minor
      - f(tt) window 150 to 400 kHz; 40 mV per edge, with the node row as the gate.
      - node_max rows.
+   * - M1
+     - Documents misstated, against this release: open DISABLE and RANGE pins, skewed corners,
+       currents at 0.40 V, low-range and ss pass-on levels, DISABLE's release, the load rule,
+       detector current, cold-start step.
+     - misleads integration
+     - Documents corrected.
+     - no row.

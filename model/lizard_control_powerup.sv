@@ -9,7 +9,7 @@ module lizard_control_powerup;
 
     lizard_control dut (.alive(alive), .d1(d1), .d2(d2), .disabled(disabled), .pass(pass), .stop(stop));
 
-    // inputs as a cold start gives them: VSTART low, every detector low, DISABLE open (low)
+    // inputs as a cold start gives them: VSTART low, every detector low, DISABLE held at VSS (low)
     initial begin
         alive = 1'b0;
         d1 = 1'b0;

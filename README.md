@@ -66,14 +66,16 @@ KLayout deck, to an LVS match, and to the high-range D1 window on its extracted 
 | VIN | in | 0.30 to 0.40 V | harvester input, behind its own 1 kOhm; supplies the ring, clkgen and the pump's first stage |
 | VOUT | out | VSTART when passed on | rail of the boost gate driver. Before pass-on the off switch leaks a little, so PASS, not VOUT, says when the rail is valid |
 | PASS | out | 0 or VSTART | high while the load is connected; the boost controller's enable |
-| RANGE | in | strap | tied to VIN: high range; tied to VSS or left open: low range |
-| DISABLE | in | 0, or the boost rail (0.55 to 1.8 V) | high stops the ring and clocks and holds PASS; an open pin reads low |
+| RANGE | in | strap | tied to VIN: high range; tied to VSS: low range; do not leave it open: an open pin can read as the high range |
+| DISABLE | in | 0, or the boost rail (0.55 to 1.8 V) | high stops the ring and clocks and holds PASS; never leave it open |
 | VSS | | 0 | ground and substrate |
 
-The load on VOUT must stay under 1.2 pF (the D2 - D1 gap times 20 pF over D2), because at
-pass-on it shares COUT's charge. The boost converter must keep its own output capacitor isolated
-from VOUT until it drives DISABLE high; the pass-on benches carry such an isolating device, off,
-with a discharged 1 nF rail behind it.
+The load on VOUT must stay under 1.2 pF (the D2 - D1 gap times 20 pF over D2), because at pass-on it
+shares COUT's charge. The figure leaves out the charge that pass-on takes from COUT for the IP's own
+PASS node, which alone can pull VSTART below D1 at ff and ss. PASS then stays high because D1's
+falling decision is slow. The boost converter must keep its own output capacitor isolated from VOUT
+until it drives DISABLE high; the pass-on benches carry such an isolating device, off, with a
+discharged 1 nF rail behind it.
 
 ## Results
 
@@ -83,20 +85,22 @@ of commit 0ec927d (`make test` on 8 cores, 2026-12-21, 26 min 3 s; `signoff run`
 `signoff/lizard_core.toml` and `signoff/lizard_start.toml`), with its plots.
 
 In that run the whole cold start at typical passes on at 0.52 ms in transistors (extracted core,
-schematic ring, clkgen and pump), with no early pass-on. The model gives 0.47 ms at tt, 6.7 ms at
-ss, 0 C and 0.14 ms at ff, 70 C from VIN 0.30 V, and its pump current at half the trigger lies
-within 0.5 to 6.2% of the transistors' at every corner and both supplies. The detectors meet
-their windows, gaps, mismatch and current at every corner and temperature, and the drawn core
-passes DRC, LVS and its extracted D1 window (`signoff/lizard_core.toml`: SIGNOFF PASS, 232
-devices, 7 ports, 10027 um2). The control's logic benches and power-up test report no failure,
-and the four planted faults are caught.
+schematic ring, clkgen and pump; on a 0.2 us largest step, at which the PASS latch can be set at a
+ring edge before D2 decides, so the figure is early), and PASS does not rise below D1's static trip.
+The model gives 0.47 ms at tt, 6.7 ms at ss, 0 C and 0.14 ms at ff, 70 C from VIN 0.30 V, and its
+pump current at half the trigger lies within 0.5 to 6.2% of the transistors' at every corner and
+both supplies. The detectors meet their windows, gaps, mismatch and current at every corner and
+temperature, and the drawn core passes DRC, LVS and its extracted D1 window
+(`signoff/lizard_core.toml`: SIGNOFF PASS, 232 devices, 7 ports, 10027 um2). The control's logic
+benches and power-up test report no failure, and the four planted faults are caught.
 
-Still missed: the pump charges at 0.18 V/ms at ss, 0 C against 0.2, and the pass-on benches
-there do not see PASS within their 1.1 ms window; D2 fires 0.22 V late on the typical ramp; D1's
-falling decision is slow, so PASS does not clear within 300 us at tt and the release, restart
-and collapse rows miss or stop; the switch's turn-off kick at ff is 0.18 to 0.68 V; the clock's
-edges take 7.8% of the period at ff, 70 C, where the input current is 6.5 uA. `signoff/pending`
-gives each open row with its best figure.
+Still missed: the pump charges at 0.18 V/ms at ss, 0 C against 0.2, and the pass-on benches there do
+not see PASS within their 1.1 ms window; D2 fires 0.22 V late on the typical ramp in the high range,
+and far later in the low range, so PASS can rise well above the low range's window; D1's falling
+decision is slow, so PASS does not clear within 300 us at tt and the release, restart and collapse
+rows miss or stop; the switch's turn-off kick at ff is 0.18 to 0.68 V; the clock's edges take 7.8%
+of the period at ff, 70 C, where the input current is 6.5 uA. `signoff/pending` gives each open row
+with its best figure.
 
 ## Running
 

@@ -9,12 +9,14 @@ above it, raises PASS, connects VSTART to VOUT through a pMOS switch and stops t
 If VOUT's load pulls VSTART back below D1 before your converter takes over, PASS clears and the
 pump runs again.
 
-Unless a figure names another run, it comes from the sign-off run of commit 0ec927d (`make
-test` on 8 cores, 2026-12-21, 26 min), whose results table is near the end of this datasheet, and
-the plots come from the same run. The clean-clone CI run of commit 2510426 gave the same figures. Each figure says whether it comes from the schematic, from the extracted
+Unless a figure names another run, it comes from the sign-off run of commit 0ec927d (`make test` on
+8 cores, 2026-12-21, 26 min), whose results table is near the end of this datasheet, and the plots
+come from the same run. The clean-clone CI run of commit 2510426 gave the same figures. Every corner
+in this datasheet means the kit's tt, ss and ff models. At the skewed corners (sf, fs) the IP does
+not start from VIN 0.30 V. Each figure says whether it comes from the schematic, from the extracted
 layout of the core, or from the real-number model. In every transistor run the core (detectors,
-readers, latch and switch) is simulated from its extracted layout, while the ring, clock drivers
-and pump are schematics with estimated wire loads and the kit's well junctions.
+readers, latch and switch) is simulated from its extracted layout, while the ring, clock drivers and
+pump are schematics with estimated wire loads and the kit's well junctions.
 
 ## Operation
 
@@ -40,8 +42,8 @@ PASS clears, the switch opens and the pump charges COUT again.
 | VIN | in | 0.30 to 0.40 V | harvester input, behind its own 1 kOhm; supplies the ring, the clock drivers and the pump's first stage |
 | VOUT | out | VSTART when passed on | rail of the boost gate driver; before pass-on the open switch leaks a little, so use PASS, not VOUT, to know when the rail is valid |
 | PASS | out | 0 or VSTART | high while the load is connected; use it as the boost controller's enable |
-| RANGE | in | strap | tie to VIN for the high range; tie to VSS or leave open for the low range |
-| DISABLE | in | 0, or the boost rail (0.55 to 1.8 V) | high stops the ring and the clocks and holds PASS; an open pin reads low |
+| RANGE | in | strap | tie to VIN for the high range; tie to VSS for the low range; do not leave it open: an open pin can read as the high range |
+| DISABLE | in | 0, or the boost rail (0.55 to 1.8 V) | high stops the ring and the clocks and holds PASS; never leave it open |
 | VSS | | 0 | ground and substrate |
 
 ## Modes
@@ -49,26 +51,30 @@ PASS clears, the switch opens and the pump charges COUT again.
 | RANGE | D1 window | D2 above D1 | for |
 |---|---|---|---|
 | VIN (high range) | 0.95 to 1.35 V | 30 to 150 mV | a boost switch in nfet_01v8 |
-| VSS or open (low range) | 0.50 to 0.85 V | 30 to 150 mV | a low-threshold boost switch |
+| VSS (low range) | 0.50 to 0.85 V | 30 to 150 mV | a low-threshold boost switch |
 
 The windows are the specification's limits. The measured trips are in the results table and
 in the plots below.
 
 ## Integration
 
-- **Load on VOUT.** At pass-on VOUT shares COUT's charge, so the capacitance on VOUT must stay
-  under 1.2 pF: the D2 to D1 gap times 20 pF, divided by D2. The pass-on benches load VOUT with a
+- **Load on VOUT.** At pass-on VOUT shares COUT's charge, so the capacitance on VOUT must stay under
+  1.2 pF: the D2 to D1 gap times 20 pF, divided by D2. The figure leaves out the charge that pass-on
+  takes from COUT for the IP's own PASS node, which alone can pull VSTART below D1 at ff and ss.
+  PASS then stays high because D1's falling decision is slow. The pass-on benches load VOUT with a
   gate driver and a boost switch (nfet_01v8, W 20 um) and a 50 nA sink.
 - **Your converter's own capacitor.** Keep the boost converter's output capacitor isolated from
   VOUT until your converter drives DISABLE high. A discharged capacitor connected at pass-on would
   pull VSTART below D1 at once. The pass-on benches carry such an isolating pMOS, off, with a
   discharged 1 nF rail behind it.
 - **DISABLE.** Drive it from your converter's rail, 0.55 to 1.8 V. The hand-over bench drives
-  VOUT and DISABLE from a source at that level behind 10 kOhm.
+  VOUT and DISABLE from a source at that level behind 10 kOhm. Until your converter runs, hold
+  DISABLE at VSS. An open pin is lifted by the VIN step and holds the ring off.
 - **RANGE.** Strap it. The reader works from VSTART's leakage, so do not drive it from logic
   that is itself unpowered at start-up.
-- **VIN.** The IP draws 1.4 uA on average while pumping at tt, and 6.5 uA at ff, 70 C (bench
-  startup). With DISABLE high it draws 11 nA at tt (bench disabled).
+- **VIN.** The IP draws 1.4 uA on average while pumping at tt and VIN 0.30 V, and 6.5 uA at ff,
+  70 C and VIN 0.30 V (bench startup). With DISABLE high it draws 11 nA at tt and VIN 0.30 V
+  (bench disabled). Both currents rise steeply with VIN.
 
 ## Behavioural model
 
@@ -123,14 +129,17 @@ DISABLE, and the restart. `model/lizard_control_powerup.sv` counts every sample 
 
 ## Performance
 
-From VIN 0.30 V the whole cold start at tt passes on at 0.52 ms in transistors (bench coldstart,
-extracted core). The model passes on at 0.47 ms at tt, 6.7 ms at ss, 0 C and 0.14 ms at ff, 70 C,
-and at 0.089, 1.0 and 0.033 ms from VIN 0.40 V. Its pump current at half the trigger is within
-0.5 to 6.2% of the transistors' at every corner and supply (model bench). The start-up bench runs
-the same cold start without the load at every corner, to PASS or to its 2 ms window's end; at ss
-it ends below D1. D1 lies within 0.557 to 0.722 V in the low range and 1.067 to 1.297 V in the high
-range from 0 to 70 C at every corner, and its mismatch sigma is at most 18.4 mV (30 samples at ss,
-extracted core). The plots carry the run and the source of their data.
+From VIN 0.30 V the whole cold start at tt passes on at 0.52 ms in transistors (on a 0.2 us largest
+step, at which the PASS latch can be set at a ring edge before D2 decides, so the figure is early;
+bench coldstart, extracted core). The model passes on at 0.47 ms at tt, 6.7 ms at ss, 0 C and 0.14
+ms at ff, 70 C, and at 0.089, 1.0 and 0.033 ms from VIN 0.40 V. Its pump current at half the trigger
+is within 0.5 to 6.2% of the transistors' at every corner and supply (model bench). The start-up
+bench runs the same cold start without the load at every corner, to PASS or to its 2 ms window's
+end; at ss it ends below D1. D1 lies within 0.557 to 0.722 V in the low range and 1.067 to 1.297 V
+in the high range from 0 to 70 C at every corner, and its mismatch sigma is at most 18.4 mV (30
+samples at ss, extracted core). The detector current is the largest drawn with VSENSE up to 25 mV
+under D1's trip. Nearer the trip, the comparator's crossover current adds to it. The plots carry the
+run and the source of their data.
 
 ![Cold start](cold_start.png)
 
@@ -234,11 +243,15 @@ These limits are not met in this release, and you should allow for them:
 
 - At ss, 0 C the pump charges COUT at 0.18 V/ms from VIN 0.30 V (the specification asks at least
   0.2), and the pass-on benches there do not see PASS within their 1.1 ms window. The model
-  passes on at 6.7 ms there.
-- D2 trips 0.22 V above its static level on the typical ramp (the budget is 0.03 V).
+  passes on at 6.7 ms there. A whole cold start there does pass on within 8 ms, but D2 fires on
+  the ramp with VSTART below D1's static trip.
+- In the high range, D2 trips 0.22 V above its static level on the typical ramp (the budget is
+  0.03 V). In the low range D2 lags far more on the pump's ramp, so PASS can rise well above the
+  low range's window. Rate your low-threshold switch's gate for that.
 - D1's falling decision is slow. After a sag below D1, PASS does not clear within 300 us at tt,
-  so the release, restart and collapse rows miss. If your converter's rail collapses after the
-  hand-over, do not rely on the IP to restart by itself.
+  so the release, restart and collapse rows miss. Once DISABLE has been high while COUT is
+  charged, before or after the hand-over, do not rely on the IP to pass on again by itself after
+  DISABLE falls: the pump can stay held off.
 - At PASS's fall the switch throws VOUT up to 0.68 V above VSTART at ff (high range, VIN 0.30 V).
 - At ff, 70 C the clock's edges take 7.8% of the period, and the input current while pumping is
   6.5 uA.
